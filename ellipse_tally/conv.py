@@ -30,6 +30,7 @@ class Timing:
     count: int = 64
     period: float = 1e-6
     first_rise: float = 0.5e-6
+    power_up_cycles: int = 12
     reset_cycles: int = 3
     edge: float = 2e-9
 
@@ -38,8 +39,12 @@ class Timing:
 
     @property
     def starts(self):
-        """The cycles whose CLK rise ends each reset and starts phase 1 of decision 0."""
-        first = self.reset_cycles
+        """The cycles whose CLK rise ends each reset and starts phase 1 of decision 0.
+
+        The first reset also covers power-up: the SC common-mode loop of Int1 settles by about 0.7
+        a cycle from wherever the operating point left it, so it is held for twelve cycles.
+        """
+        first = self.power_up_cycles
         return first, first + self.count + self.reset_cycles
 
     def samples(self, start):

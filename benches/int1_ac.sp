@@ -1,0 +1,216 @@
+int1_ac: Int1 op-amp, open loop under the integrating phase's load
+.param vdd=1.8 vddd=1.8
+.param vcmi=0.5 vcmo=0.9 vstep=0.02
+.include ../build/netlist/et_int1_ota.spice
+
+* clocked copy in its integrator loop
+vddat vddat 0 {vdd}
+ibt ibt 0 dc 10u
+xt vddat 0 sumpt sumnt outpt outnt vcmot ibt p1t p1bt p2t p2bt rstt rstbt et_int1_ota
+
+vp1 p1s 0 pulse(0 {vddd} 5n 2n 2n 488n 1u)
+vp1b p1bs 0 pulse({vddd} 0 5n 2n 2n 488n 1u)
+vp2 p2s 0 pulse(0 {vddd} 505n 2n 2n 488n 1u)
+vp2b p2bs 0 pulse({vddd} 0 505n 2n 2n 488n 1u)
+vrst rsts 0 pulse({vddd} 0 3.003u 2n 2n 1 2)
+vrstb rstbs 0 pulse(0 {vddd} 3.003u 2n 2n 1 2)
+rp1 p1s p1t 50
+rp1b p1bs p1bt 50
+rp2 p2s p2t 50
+rp2b p2bs p2bt 50
+rrst rsts rstt 50
+rrstb rstbs rstbt 50
+
+* DAC polarity alternates each cycle so every integration is a full step
+vda das 0 pulse(0 {vddd} 505n 2n 2n 488n 2u)
+vdb dbs 0 pulse(0 {vddd} 1505n 2n 2n 488n 2u)
+
+vcmis vcmis 0 {vcmi}
+rcmi vcmis vcmit 50
+vrefp refps 0 1.35
+vrefn refns 0 0.45
+rrefp refps refpt 50
+rrefn refns refnt 50
+vin ins 0 0.9
+rinp ins inpt 5k
+rinn ins innt 5k
+
+* output common-mode step after the operating point is read
+vcmot0 vcmots 0 pulse({vcmo} {vcmo+vstep} 52u 10n 10n 1 2)
+rcmot vcmots vcmot 40k
+xcmot vcmot 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=1 m=1
+
+xcsp ctpt cbpt sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+xcsn ctnt cbnt sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+xcip sumpt outnt sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+xcin sumnt outpt sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+xclp outpt 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
+xcln outnt 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
+
+.model swc sw vt=0.75 vh=0.05 ron=1k roff=1e13
+s1p ctpt vcmit p1t 0 swc
+s1n ctnt vcmit p1t 0 swc
+s2p cbpt inpt p1t 0 swc
+s2n cbnt innt p1t 0 swc
+s3p ctpt sumpt p2t 0 swc
+s3n ctnt sumnt p2t 0 swc
+s4p cbpt refpt das 0 swc
+s4n cbnt refnt das 0 swc
+s5p cbpt refnt dbs 0 swc
+s5n cbnt refpt dbs 0 swc
+s6p sumpt vcmit rstt 0 swc
+s6n sumnt vcmit rstt 0 swc
+s7 outpt outnt rstt 0 swc
+
+* static copy for AC and noise, frozen in phase 2
+vddas vddas 0 {vdd}
+ibs ibs 0 dc 10u
+xs vddas 0 inps inns outps outns vcmos ibs p1z p1bz p2z p2bz rstz rstbz et_int1_ota
+vp1z p1zs 0 0
+vp1bz p1bzs 0 {vddd}
+vp2z p2zs 0 {vddd}
+vp2bz p2bzs 0 0
+vrstz rstzs 0 0
+vrstbz rstbzs 0 {vddd}
+rp1z p1zs p1z 50
+rp1bz p1bzs p1bz 50
+rp2z p2zs p2z 50
+rp2bz p2bzs p2bz 50
+rrstz rstzs rstz 50
+rrstbz rstbzs rstbz 50
+
+vcmos0 vcmoss 0 {vcmo}
+rcmos vcmoss vcmos 40k
+xcmos vcmos 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=1 m=1
+
+* differential drive, with a DC-only servo that nulls the output offset
+vdm dm 0 dc 0 ac 1
+bsrv srvin 0 v = v(outps) - v(outns)
+rsrv srvin srv 1e9 noisy=0
+csrv srv 0 1
+binp inps 0 v = {vcmi} + 0.5 * (v(dm) - v(srv))
+binn inns 0 v = {vcmi} - 0.5 * (v(dm) - v(srv))
+
+* feedback capacitors load the outputs through replicas of the summing nodes
+vr045 r045s 0 0.45
+rr045 r045s r045 50
+vcmia cmia 0 {vcmi}
+xcip2 fbp outns sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+xcin2 fbn outps sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+xcsp2 fbp r045 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+xcsn2 fbn r045 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
+rfbp fbp cmia 1e12 noisy=0
+rfbn fbn cmia 1e12 noisy=0
+xclp2 outps 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
+xcln2 outns 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
+
+* SC CMFB node held at the settled value; the low value opens the loop
+vhold hold 0 dc 0
+rhold xs.ctl hold 1e8 noisy=0
+
+* first-stage CMFB mirror node; the low value opens that loop
+vkill kill 0 dc 0
+rkill xs.ncm kill 1e15 noisy=0
+
+* common-mode probes
+icmo1 0 outps dc 0 ac 0
+icmo2 0 outns dc 0 ac 0
+icmf1 0 xs.g2p dc 0 ac 0
+icmf2 0 xs.g2n dc 0 ac 0
+
+.control
+set num_threads=1
+
+* clocked transient
+save v(xt.ctl) v(outpt) v(outnt) i(vddat)
+tran 2n 72u
+meas tran ctlhold avg v(xt.ctl) from=49.6u to=49.99u
+meas tran idd avg i(vddat) from=40u to=50u
+let outcm = (v(outpt) + v(outnt)) / 2
+meas tran cm0 find outcm at=53.99u
+meas tran cm1 find outcm at=55.99u
+meas tran cmend find outcm at=71.99u
+let idd_ua = abs(idd) * 1e6
+let cm_step_ratio = sqrt(abs((cm1 - cmend) / (cm0 - cmend)))
+set idd_ua = "$&idd_ua"
+set cm_step_ratio = "$&cm_step_ratio"
+set ctl_hold = "$&ctlhold"
+alter vhold dc = ctlhold
+
+* operating point of the static copy
+save all
+op
+let ncm0 = v(xs.ncm)
+let cmstatic = (v(outps) + v(outns)) / 2
+set cmstatic = "$&cmstatic"
+alter vkill dc = ncm0
+
+* open-loop differential gain
+ac dec 20 1 1g
+let vo = v(outps) - v(outns)
+let adb = db(vo)
+let aph = cph(vo) * 180 / pi
+meas ac gain_db find adb at=1
+meas ac ugb when adb=0
+meas ac phu find aph at=ugb
+let ugb_mhz = ugb / 1e6
+let pm_deg = 180 + phu
+set gain_db = "$&gain_db"
+set ugb_mhz = "$&ugb_mhz"
+set pm_deg = "$&pm_deg"
+alter @vdm[acmag] = 0
+
+* output common-mode loop, from the output impedance with and without it
+alter @icmo1[acmag] = 1
+alter @icmo2[acmag] = 1
+ac dec 20 1 1g
+let zcl = (v(outps) + v(outns)) / 2
+alter rhold = 1e-3
+ac dec 20 1 1g
+let zol = (v(outps) + v(outns)) / 2
+let t2 = zol / ac2.zcl - 1
+let t2db = db(t2)
+let t2ph = cph(t2) * 180 / pi
+meas ac cm2f when t2db=0 fall=last
+meas ac cm2ph find t2ph at=cm2f
+let cm2_pm_deg = 180 + cm2ph
+set cm2_pm_deg = "$&cm2_pm_deg"
+alter rhold = 1e8
+alter @icmo1[acmag] = 0
+alter @icmo2[acmag] = 0
+
+* first-stage common-mode loop, the same way at the first-stage outputs
+alter @icmf1[acmag] = 1
+alter @icmf2[acmag] = 1
+ac dec 20 1 1g
+let zcl = (v(xs.g2p) + v(xs.g2n)) / 2
+alter rkill = 1e-3
+ac dec 20 1 1g
+let zol = (v(xs.g2p) + v(xs.g2n)) / 2
+let t1 = zol / ac4.zcl - 1
+let t1db = db(t1)
+let t1ph = cph(t1) * 180 / pi
+meas ac cm1f when t1db=0 fall=last
+meas ac cm1ph find t1ph at=cm1f
+let cm1_pm_deg = 180 + cm1ph
+set cm1_pm_deg = "$&cm1_pm_deg"
+alter rkill = 1e15
+alter @icmf1[acmag] = 0
+alter @icmf2[acmag] = 0
+
+* input-referred noise density at 100 kHz
+alter @vdm[acmag] = 1
+noise v(outps, outns) vdm lin 1 100k 100k
+let noise_nv = inoise_spectrum * 1e9
+
+echo "gain_db = $gain_db"
+echo "ugb_mhz = $ugb_mhz"
+echo "pm_deg = $pm_deg"
+echo "cm1_pm_deg = $cm1_pm_deg"
+echo "cm2_pm_deg = $cm2_pm_deg"
+echo "cm_step_ratio = $cm_step_ratio"
+echo "idd_ua = $idd_ua"
+echo "noise_nv = $&noise_nv"
+echo "held SC CMFB node $ctl_hold V, static output common mode $cmstatic V"
+.endc
+.end

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each row below is a failing case found in
+that review, the fix taken and the test or run that covers it. Rows S1 onward come from a second
+reading of the plan. Where the covering part is not built yet, the row says so, and the part stands
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 8 32 35
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The trim scaled the DAC charge by (1 + t) with t rising with the code, so code 0 raised the
+       gain and code 31 lowered it, and both trim span rows failed.
+     - serious
+     - t = (16 - code) s. The Int1 cell holds 16 fixed units in phase with the DAC and the code's
+       binary units in anti-phase, behind a bridge capacitor (et_int1_sc).
+     - ``tests/test_modulator.py`` checks that a trim t scales the loop reference by (1 + t);
+       ``tests/test_caps.py`` checks t = (16 - code) s from the netlist. The trim rows
+       (trim_low, trim_high, trim_step_*) need the model and are pending.
+   * - R2
+     - A parasitic on the bridge node lowers the effective unit, and with s below 0.0488% the end
+       codes miss the span.
+     - serious
+     - s = 0.052% by design: 9.2 fF units behind a 25.9 fF bridge give 0.0521% from the schematic
+       (``make coefficients``). The bridge is to be sized again from the extracted bridge node.
+     - The trim rows and a trim-array bench on the extracted et_int1_sc, both pending with the
+       drawn core and the model.
+   * - R3
+     - A two-point chopped trim fit at OSR 64 errs by up to 0.18%, and the ideal converter's gain
+       itself moves with the OSR.
+     - serious
+     - The trim works at OSR 256 on the analog gain, that is the result with Int2's residue
+       v2[N] / (c1 c2 N (N - 1) / 2) added back (``ellipse_tally.modulator.analog_gain_residue``).
+     - ``tests/test_modulator.py`` checks that the residue restores the input exactly. The rows
+       gain_trimmed and gain_pretrim and the trim procedure are pending.
+   * - R4
+     - Counting the decision held over from reset, or releasing RST in phase 2, moves +0.7 FS by
+       2.1% FS at OSR 64.
+     - serious
+     - RST falls on the CLK rise that starts phase 1 of the first counted cycle, decision n is read
+       on the CLK rise of cycle n + 1, and CHOP changes only while RST is high. The conv bench
+       drives RST and CHOP with exactly that timing (``ellipse_tally.conv.Timing``).
+     - conv_tt and conv_p07. The sequencer in the loop (d_cosim) is pending.
+   * - R5
+     - With its phases frozen for .op, the SC CMFB control node of Int1 sees only capacitors, so
+       the AC figures would be taken at an arbitrary bias.
+     - serious
+     - int1_ac runs a clocked transient of the integrator first and holds the settled control-node
+       voltage for the AC analyses. A common-mode step in the same transient judges the sampled
+       refresh.
+     - int1_ac (int1_cm2_pm, and cm_step_ratio in its log).
+   * - R6
+     - Start-up time measured from a ramp's crossing of 1.6 V was really a line-regulation test.
+     - serious
+     - Start-up is timed from the supply reaching its final value, and the mirrors are cascoded.
+     - bias_startup at every corner on 1 us and 1 ms ramps; the same bench prints line_pct and
+       startup_off_pct.
+   * - R7
+     - A transmission gate passing 0.9 V at 1.62 V and ss_cold is near 0.2 MOhm.
+     - serious
+     - Both integrators take a low input common mode (VCMI = 0.5 V) on LVT PMOS pairs, so every
+       top-plate and summing-node switch is a single NMOS. Signal switches are LVT transmission
+       gates sized at ss_cold.
+     - sw_ron (project row, at most 10 kOhm from 0.45 to 1.35 V, every corner); conv_p07 at
+       ss_cold.
+   * - R8
+     - At the range's edge Int2's output left too little headroom for its PMOS stack.
+     - minor
+     - c2 = 0.15 and a2 = 2.667 halve the v2 swing; the usable input range is +-0.9 FS.
+     - ``make coefficients``: largest v2 of 0.336 V over +-0.9 FS with the schematic's
+       capacitors; conv. The inl sweep is pending.
+   * - R9
+     - Quantisation alone took most of the 2 LSB INL budget at 14 bits.
+     - minor
+     - Quantisation is budgeted at 1.05 LSB; the ideal model gives 0.72 LSB at OSR 256 over
+       +-0.9 FS (``make coefficients``).
+     - inl14, pending with the model.
+   * - R10
+     - A chopped offset read from OSR-64 codes is either 0 or at least 446 uV.
+     - minor
+     - Offset figures come from the model's unquantised transfer.
+     - offset_chopped and offset_unchopped, pending with the model.
+   * - R11
+     - OSR_SEL changing mid-conversion wraps the counter, and a second START is undefined.
+     - minor
+     - et_seq latches OSR_SEL at START and ignores START while busy.
+     - seq_bench cases, pending with the sequencer.
+   * - R12
+     - Reference current falls with input, a cubic gain term through the bench's reference
+       impedance.
+     - minor
+     - Benches feed REFP and REFN through 50 Ohm.
+     - conv, reset_cm; the INL row (pending) carries the term.
+   * - R13
+     - Six conversions of 10 to 20 minutes each leave no margin in CI.
+     - minor
+     - One conversion at tt is timed and recorded in the design notes, section "Run time".
+     - The recorded run time; a conversion stays under 8 minutes.
+   * - S1
+     - Reset shorted each Ci while the CMFB held the outputs at 0.9 V, so the summing nodes
+       started near 0.9 V and the first integrations settled through weak NMOS switches, leaving
+       part of the heaviest-weighted charge behind.
+     - serious
+     - In reset the summing nodes are held at VCMI by NMOS switches, the two outputs are shorted
+       to each other and Int1's first-stage outputs are shorted, so each CMFB keeps its outputs at
+       VCMO. Both integrators leave reset at their working common mode. No VCMO port is needed on
+       the switched-capacitor cells.
+     - reset_cm (project row: summing-node common mode within 50 mV of VCMI at the end of the
+       first three integrations of both integrators, every corner).
