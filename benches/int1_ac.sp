@@ -2,6 +2,7 @@ int1_ac: Int1 op-amp, open loop under the integrating phase's load
 .param vdd=1.8 vddd=1.8
 .param vcmi=0.5 vcmo=0.9 vstep=0.02
 .include ../build/netlist/et_int1_ota.spice
+.include ../build/netlist/et_int1_sc.spice
 
 * clocked copy in its integrator loop
 vddat vddat 0 {vdd}
@@ -22,8 +23,20 @@ rrst rsts rstt 50
 rrstb rstbs rstbt 50
 
 * DAC polarity alternates each cycle so every integration is a full step
-vda das 0 pulse(0 {vddd} 505n 2n 2n 488n 2u)
-vdb dbs 0 pulse(0 {vddd} 1505n 2n 2n 488n 2u)
+vp1d p1ds 0 pulse(0 {vddd} 9n 2n 2n 484n 1u)
+vp1db p1dbs 0 pulse({vddd} 0 9n 2n 2n 484n 1u)
+vdp dps 0 pulse(0 {vddd} 509n 2n 2n 484n 2u)
+vdpb dpbs 0 pulse({vddd} 0 509n 2n 2n 484n 2u)
+vdn dns 0 pulse(0 {vddd} 1509n 2n 2n 484n 2u)
+vdnb dnbs 0 pulse({vddd} 0 1509n 2n 2n 484n 2u)
+rp1d p1ds p1dt 50
+rp1db p1dbs p1dbt 50
+rdp dps dpt 50
+rdpb dpbs dpbt 50
+rdn dns dnt 50
+rdnb dnbs dnbt 50
+vtrim4 trim4t 0 {vddd}
+vtrim0 trim0t 0 0
 
 vcmis vcmis 0 {vcmi}
 rcmi vcmis vcmit 50
@@ -40,27 +53,11 @@ vcmot0 vcmots 0 pulse({vcmo} {vcmo+vstep} 52u 10n 10n 1 2)
 rcmot vcmots vcmot 40k
 xcmot vcmot 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=1 m=1
 
-xcsp ctpt cbpt sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
-xcsn ctnt cbnt sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
-xcip sumpt outnt sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-xcin sumnt outpt sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
+* the switched-capacitor cell of Int1, trim at code 16, and Int2's sampling load
+xsct vddat 0 inpt innt refpt refnt vcmit sumpt sumnt outpt outnt p1t p1dt p1dbt p2t dpt dpbt dnt dnbt rstt rstbt
++ trim0t trim0t trim0t trim0t trim4t et_int1_sc
 xclp outpt 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
 xcln outnt 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
-
-.model swc sw vt=0.75 vh=0.05 ron=1k roff=1e13
-s1p ctpt vcmit p1t 0 swc
-s1n ctnt vcmit p1t 0 swc
-s2p cbpt inpt p1t 0 swc
-s2n cbnt innt p1t 0 swc
-s3p ctpt sumpt p2t 0 swc
-s3n ctnt sumnt p2t 0 swc
-s4p cbpt refpt das 0 swc
-s4n cbnt refnt das 0 swc
-s5p cbpt refnt dbs 0 swc
-s5n cbnt refpt dbs 0 swc
-s6p sumpt vcmit rstt 0 swc
-s6n sumnt vcmit rstt 0 swc
-s7 outpt outnt rstt 0 swc
 
 * static copy for AC and noise, frozen in phase 2
 vddas vddas 0 {vdd}

@@ -138,13 +138,15 @@ C {sky130_stdcells/nand2_2.sym} 1300 1800 0 0 {name=xdnb VGND=VSS VNB=VSS VPB=VD
 C {lab_pin.sym} 1240 1780 0 0 {name=l70 sig_type=std_logic lab=NBD}
 C {lab_pin.sym} 1240 1820 0 0 {name=l71 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 1360 1800 0 0 {name=l72 sig_type=std_logic lab=P2DNB}
-C {sky130_stdcells/inv_2.sym} 0 2100 0 0 {name=xlat VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -40 2100 0 0 {name=l73 sig_type=std_logic lab=NA}
-C {lab_pin.sym} 40 2100 0 0 {name=l74 sig_type=std_logic lab=LATCH}
-T {comparator fires as phase 1 ends} 30 2140 0 0 0.15 0.15 {}
+C {sky130_stdcells/nor3_1.sym} 0 2100 0 0 {name=xlat VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -60 2060 0 0 {name=l73 sig_type=std_logic lab=NA}
+C {lab_pin.sym} -60 2100 0 0 {name=l74 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} -60 2140 0 0 {name=l75 sig_type=std_logic lab=P1DB}
+C {lab_pin.sym} 60 2100 0 0 {name=l76 sig_type=std_logic lab=LATCH}
+T {comparator window: from the fall of P1 to the fall of P1D} 30 2140 0 0 0.15 0.15 {}
 C {sky130_stdcells/buf_2.sym} 260 2100 0 0 {name=xrst VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 220 2100 0 0 {name=l75 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 300 2100 0 0 {name=l76 sig_type=std_logic lab=RSTI}
+C {lab_pin.sym} 220 2100 0 0 {name=l77 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 300 2100 0 0 {name=l78 sig_type=std_logic lab=RSTI}
 C {sky130_stdcells/inv_2.sym} 520 2100 0 0 {name=xrstb VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 480 2100 0 0 {name=l77 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 560 2100 0 0 {name=l78 sig_type=std_logic lab=RSTIB}
+C {lab_pin.sym} 480 2100 0 0 {name=l79 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 560 2100 0 0 {name=l80 sig_type=std_logic lab=RSTIB}
