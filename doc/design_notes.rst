@@ -122,3 +122,28 @@ Hold resistor too large (int1_ac)
 Parameters in node positions
    A {vddd} written where an instance expects a node is read as a node name and leaves the pin
    floating. Benches drive such pins from sources.
+
+Run time
+--------
+
+A conversion at tt was timed on the 8-core design machine, one ngspice thread per transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+   * - Chopped conversion of +0.7 FS as one transient (both halves and the swap under a second
+       reset), ``time signoff sim signoff/ellipse_tally.toml conv --corner tt --at vin_fs=0.7``,
+       with one other transient running beside it
+     - 7 min 45 s
+   * - The same with the two halves as two transients side by side (the conv bench as built),
+       ``time signoff sim signoff/ellipse_tally.toml conv --corner tt -j 3``, three inputs and so
+       six transients at once
+     - 4 min 33 s
+
+One transient came within 15 s of the 8-minute budget, so the conv bench now runs the two halves
+of a chopped result as two transients in parallel, each with its own power-up reset. Both forms
+gave the same codes at +0.7 FS (1414 and -1414). CHOP still changes only while RST is high,
+during the power-up reset of the swapped half. A whole ``signoff run`` of the configuration with
+the one-transient bench took 10 min 21 s with ``-j 8``.

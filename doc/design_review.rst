@@ -46,7 +46,8 @@ in ``signoff/pending``.
      - serious
      - RST falls on the CLK rise that starts phase 1 of the first counted cycle, decision n is read
        on the CLK rise of cycle n + 1, and CHOP changes only while RST is high. The conv bench
-       drives RST and CHOP with exactly that timing (``ellipse_tally.conv.Timing``).
+       drives RST and CHOP with exactly that timing (``ellipse_tally.conv.Timing``), checked by
+       ``tests/test_conv.py``.
      - conv_tt and conv_p07. The sequencer in the loop (d_cosim) is pending.
    * - R5
      - With its phases frozen for .op, the SC CMFB control node of Int1 sees only capacitors, so
@@ -101,8 +102,9 @@ in ``signoff/pending``.
    * - R13
      - Six conversions of 10 to 20 minutes each leave no margin in CI.
      - minor
-     - One conversion at tt is timed and recorded in the design notes, section "Run time".
-     - The recorded run time; a conversion stays under 8 minutes.
+     - One conversion at tt is timed and recorded in the design notes, section "Run time": 7 min
+       45 s as one transient, so the two halves now run as two transients side by side.
+     - The recorded run time: 4 min 33 s for a conversion at tt.
    * - S1
      - Reset shorted each Ci while the CMFB held the outputs at 0.9 V, so the summing nodes
        started near 0.9 V and the first integrations settled through weak NMOS switches, leaving

@@ -1,4 +1,4 @@
-"""Chopped OSR-64 conversion of the whole circuit in one transient, against the ideal modulator.
+"""Chopped OSR-64 conversion of the whole circuit, against the ideal modulator.
 
 Run as a signoff command bench: it reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
 SIGNOFF_VDDD and SIGNOFF_VIN_FS, and prints err_pct_fs and idda_ua.
@@ -25,57 +25,59 @@ LEVELS = ["spice/et_int1.spice", "spice/et_int2.spice", "spice/et_adc.spice"]
 
 @dataclass(frozen=True)
 class Timing:
-    """One conversion pair: reset, count, swap the chopper under a second reset, count again."""
+    """One half of a chopped result: power-up reset, then N counted decisions.
+
+    The two halves run as two transients side by side, so that a conversion stays within the
+    run-time budget. CHOP changes only while RST is high.
+    """
 
     count: int = 64
     period: float = 1e-6
     first_rise: float = 0.5e-6
     power_up_cycles: int = 12
-    reset_cycles: int = 3
     edge: float = 2e-9
 
     def rise(self, cycle):
         return self.first_rise + cycle * self.period
 
     @property
-    def starts(self):
-        """The cycles whose CLK rise ends each reset and starts phase 1 of decision 0.
+    def start(self):
+        """The cycle whose CLK rise ends the reset and starts phase 1 of decision 0.
 
-        The first reset also covers power-up: the SC common-mode loop of Int1 settles by about 0.7
+        The reset also covers power-up: the SC common-mode loop of Int1 settles by about 0.7
         a cycle from wherever the operating point left it, so it is held for twelve cycles.
         """
-        first = self.power_up_cycles
-        return first, first + self.count + self.reset_cycles
-
-    def samples(self, start):
-        """Decision n is taken as phase 1 of cycle n ends and read on the CLK rise of cycle n + 1."""
-        return np.array([self.rise(start + n + 1) for n in range(self.count)]) + 100e-9
+        return self.power_up_cycles
 
     @property
-    def swap(self):
-        """The second reset starts just after the last decision of the first half is read."""
-        return self.rise(self.starts[0] + self.count) + 200e-9
+    def reset_end(self):
+        return self.rise(self.start) + 1e-9
+
+    @property
+    def chop_flip(self):
+        return self.rise(self.start // 2) + 200e-9
+
+    def samples(self):
+        """Decision n is taken as phase 1 of cycle n ends and read on the CLK rise of cycle n + 1."""
+        return np.array([self.rise(self.start + n + 1) for n in range(self.count)]) + 100e-9
 
     @property
     def stop(self):
-        return self.samples(self.starts[1])[-1] + 50e-9
+        return self.samples()[-1] + 50e-9
 
 
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.12g} {value}" for time, value in points) + ")"
 
 
-def deck(timing, vin_fs, header, netlist, code=16):
+def deck(timing, vin_fs, header, netlist, swapped, code=16):
     edge, high = timing.edge, "{vddd}"
-    reset_end = [timing.rise(start) + 1e-9 for start in timing.starts]
-    reset = [(0, high), (reset_end[0], high), (reset_end[0] + edge, 0), (timing.swap, 0), (timing.swap + edge, high),
-             (reset_end[1], high), (reset_end[1] + edge, 0)]
-    flip = timing.swap + timing.period
-    chop = [(0, 0), (flip, 0), (flip + edge, high)]
+    reset = [(0, high), (timing.reset_end, high), (timing.reset_end + edge, 0)]
+    chop = [(0, 0), (timing.chop_flip, 0), (timing.chop_flip + edge, high if swapped else 0)]
     differential = vin_fs * FULL_SCALE
     trim = "\n".join(f"vtrim{bit} trim{bit} 0 {high if code >> bit & 1 else 0}" for bit in range(5))
     levels = "\n".join(f'.include "{ROOT / level}"' for level in LEVELS)
-    return f"""* chopped conversion, vin = {vin_fs} FS
+    return f"""* {'swapped' if swapped else 'plain'} half of a chopped conversion, vin = {vin_fs} FS
 .include "{header}"
 .include "{netlist}"
 {levels}
@@ -115,18 +117,27 @@ wrdata conv.dat v(d) i(vdda)
 """
 
 
-def simulate(folder, text):
-    (folder / "conv.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "conv.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "conv.log").write_text(log)
-    trouble = re.findall(r"(?m)^.*(?:\bError\b|error:|Timestep too small|simulation\(s\) aborted).*$", log)
-    if done.returncode != 0 or trouble:
-        raise RuntimeError(f"ngspice failed ({done.returncode}): {trouble[:2]}")
-    data = np.loadtxt(folder / "conv.dat", skiprows=1)
-    if data.ndim != 2 or data.shape[1] < 3:
-        raise RuntimeError("conv.dat holds no waveform")
-    return data
+def simulate(folders, texts):
+    """Both halves at once, one ngspice process each."""
+    runs = []
+    for folder, text in zip(folders, texts):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "conv.sp").write_text(text)
+        log = open(folder / "conv.log", "w")
+        runs.append((folder, log, subprocess.Popen(["ngspice", "-b", "conv.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+    results = []
+    for folder, log, process in runs:
+        code = process.wait()
+        log.close()
+        text = (folder / "conv.log").read_text()
+        trouble = re.findall(r"(?m)^.*(?:\bError\b|error:|Timestep too small|simulation\(s\) aborted).*$", text)
+        if code != 0 or trouble:
+            raise RuntimeError(f"ngspice failed in {folder.name} ({code}): {trouble[:2]}")
+        data = np.loadtxt(folder / "conv.dat", skiprows=1)
+        if data.ndim != 2 or data.shape[1] < 3:
+            raise RuntimeError(f"{folder.name}/conv.dat holds no waveform")
+        results.append(data)
+    return results
 
 
 def decisions(time, level, instants, threshold):
@@ -142,16 +153,19 @@ def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     timing = Timing()
-    data = simulate(folder, deck(timing, vin_fs, os.environ["SIGNOFF_HEADER"], netlist))
-    time, level, supply = data[:, 0], data[:, 1], data[:, 2]
+    texts = [deck(timing, vin_fs, os.environ["SIGNOFF_HEADER"], netlist, swapped) for swapped in (False, True)]
+    runs = simulate([folder / "plain", folder / "swapped"], texts)
 
-    halves = [decisions(time, level, timing.samples(start), vddd / 2) for start in timing.starts]
+    halves = [decisions(data[:, 0], data[:, 1], timing.samples(), vddd / 2) for data in runs]
     measured = chopped(*halves, 0.9)
     coefficients, step = caps.design(netlist.read_text())
     ideal = chopped_result(vin_fs * FULL_SCALE, timing.count, coefficients)
 
-    window = (time >= timing.rise(timing.starts[0])) & (time <= timing.stop)
-    current = -np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
+    currents = []
+    for data in runs:
+        window = (data[:, 0] >= timing.rise(timing.start)) & (data[:, 0] <= timing.stop)
+        time, supply = data[window, 0], data[window, 2]
+        currents.append(-np.trapezoid(supply, time) / (time[-1] - time[0]))
 
     print(f"code_plain = {coi2(halves[0])}")
     print(f"code_swapped = {coi2(halves[1])}")
@@ -163,7 +177,7 @@ def main():
     print(f"c2 = {coefficients.c2:.6f}")
     print(f"trim_step_pct = {step * 100:.6f}")
     print(f"err_pct_fs = {abs(measured - ideal) / FULL_SCALE * 100:.6f}")
-    print(f"idda_ua = {current * 1e6:.3f}")
+    print(f"idda_ua = {np.mean(currents) * 1e6:.3f}")
     return 0
 
 
