@@ -1,12 +1,16 @@
 int1_ac: Int1 op-amp, open loop under the integrating phase's load
 .param vdd=1.8 vddd=1.8
 .param vcmi=0.5 vcmo=0.9 vstep=0.02
+.include ../build/netlist/et_bias.spice
 .include ../build/netlist/et_int1_ota.spice
 .include ../build/netlist/et_int1_sc.spice
 
 * clocked copy in its integrator loop
 vddat vddat 0 {vdd}
-ibt ibt 0 dc 10u
+* the bias cell on its own supply; IB2 feeds a diode as Int2's would
+vbiast vbiast 0 {vdd}
+xbiast vbiast 0 ibt ib2t et_bias
+xib2t ib2t ib2t vbiast vbiast sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 xt vddat 0 sumpt sumnt outpt outnt vcmot ibt p1t p1bt p2t p2bt rstt rstbt et_int1_ota
 
 vp1 p1s 0 pulse(0 {vddd} 5n 2n 2n 488n 1u)
@@ -61,7 +65,9 @@ xcln outnt 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
 
 * static copy for AC and noise, frozen in phase 2
 vddas vddas 0 {vdd}
-ibs ibs 0 dc 10u
+vbiass vbiass 0 {vdd}
+xbiass vbiass 0 ibs ib2s et_bias
+xib2s ib2s ib2s vbiass vbiass sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 xs vddas 0 inps inns outps outns vcmos ibs p1z p1bz p2z p2bz rstz rstbz et_int1_ota
 vp1z p1zs 0 0
 vp1bz p1bzs 0 {vddd}

@@ -1,10 +1,13 @@
 int2 op-amp, open loop under the integrating-phase load
+.include ../build/netlist/et_bias.spice
 .include ../build/netlist/et_int2_ota.spice
 .param vdd=1.8 vddd=1.8
 
-* supply, bias and output common-mode reference
+* supply, bias cell on its own supply, and output common-mode reference
 vdda vdda 0 {vdd}
-iib ib 0 5u
+vbias vbias 0 {vdd}
+xbias vbias 0 ib1x ib et_bias
+xib1x ib1x ib1x vbias vbias sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 vcmo_src cmo_src 0 0.9 ac 1
 rcmo cmo_src vcmo 40k
 xccmo vcmo 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
@@ -42,7 +45,9 @@ xcln outn 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 
 * second copy in the reset state for the supply current: outputs shorted, inputs at VCMI
 vdda2 vdda2 0 pwl(0 0 1u {vdd})
-iib2 ib2 0 pwl(0 0 1u 5u)
+vbias2 vbias2 0 pwl(0 0 1u {vdd})
+xbias2 vbias2 0 ib1y ib2 et_bias
+xib1y ib1y ib1y vbias2 vbias2 sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 rin2p cmi in2p 50
 rin2n cmi in2n 50
 rsh2 out2p out2n 1

@@ -49,6 +49,13 @@ Slow settling of Int1's SC common-mode loop after power-up
    now hold RST for twelve cycles after power-up, as the first reset of a conversion sequence
    must, and reset_cm then reads 10.6 mV. A reset between conversions stays at three cycles.
 
+Bias current across corners (both op-amps)
+   The op-amp benches were first fed from ideal 10 and 5 uA sinks. Fed from et_bias, a constant-gm
+   reference whose current follows its res_high_po resistor (7.9 uA on IB1 at ss_cold, 13.4 uA at ff_hot), int1_ac at ff_hot
+   gives 85.8 dB instead of 91.7 dB and 312 uA of supply current, and at ss_cold a unity-gain
+   bandwidth of 19.8 MHz. All rows still hold; the 86 dB target and the 250 uA budget at ff_hot are
+   missed, and the corner work must take them up. The benches keep the real bias cell.
+
 Mirrors built from multi-finger NMOS (Int1 op-amp)
    A 5/2 device with nf = 5 carried 3.8 times a 1/2 unit instead of 5 times, because the kit's
    model bins follow the finger width. Ratioed NMOS sinks and the whole second stage are built

@@ -31,25 +31,25 @@ with c1 = 1/2, c2 = 0.15 and b0 : a1 : a2 = 1 : 1.5 : 2.667. The chopped result 
 ## Results
 
 All figures come from the schematics (transistor level, kit models, junction areas and estimated
-wire loads), from `signoff run signoff/ellipse_tally.toml -j 8` run on 2026-12-22 on the schematics
-of this release, at the four corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -10 C,
+wire loads), from the `signoff run signoff/ellipse_tally.toml` of `make test` in a clean clone on
+2026-12-22 (11 min 15 s on 8 cores), at the four corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -10 C,
 ss_hot 1.62 V 70 C, ff_hot 1.98 V 70 C). The worst corner is given. No block is drawn yet, so no
 figure comes from an extracted layout, and the model rows wait for the model.
 
 | row | limit | value | from |
 |---|---|---|---|
-| int1_gain | at least 80 dB | 91.7 dB (ff_hot); 96.4 dB at tt | schematic |
+| int1_gain | at least 80 dB | 85.8 dB (ff_hot); 96.4 dB at tt | schematic |
 | int1_gain_stretch (tt) | at least 90 dB | 96.4 dB | schematic |
-| int1_ugb | at least 12 MHz | 22.5 MHz (ss_hot) | schematic |
-| int1_pm | at least 60 deg | 80.2 deg (ff_hot) | schematic |
-| int1_cm1_pm | at least 45 deg | 96.1 deg (ff_hot) | schematic |
-| int1_cm2_pm | at least 45 deg | 127.3 deg (ff_hot) | schematic |
-| int2_pm | at least 60 deg | 75.9 deg (ff_hot) | schematic |
-| int2_cm_pm | at least 45 deg | 92.0 deg (ss_cold) | schematic |
+| int1_ugb | at least 12 MHz | 19.8 MHz (ss_cold) | schematic |
+| int1_pm | at least 60 deg | 90.3 deg (ss_cold) | schematic |
+| int1_cm1_pm | at least 45 deg | 96.9 deg (ss_cold) | schematic |
+| int1_cm2_pm | at least 45 deg | 129.4 deg (ff_hot) | schematic |
+| int2_pm | at least 60 deg | 75.8 deg (ff_hot) | schematic |
+| int2_cm_pm | at least 45 deg | 92.1 deg (ss_cold) | schematic |
 | bias_startup | at most 20 us | 0.0015 us (ss_cold) | schematic |
 | conv_tt (-0.5, 0, +0.7 FS) | at most 0.1% FS | 0.0992% FS (-0.5 and +0.7 FS), 0 at 0 FS | schematic |
 | conv_p07 | at most 0.1% FS | 0.0992% FS at every corner | schematic |
-| supply_current (tt) | at most 500 uA | 303 uA | schematic |
+| supply_current (tt) | at most 500 uA | 303 uA (237 uA at ss_cold, 410 uA at ff_hot, printed only) | schematic |
 | sw_ron (project row) | at most 10 kOhm | 7.3 kOhm (ss_cold) | schematic |
 | reset_cm (project row) | at most 50 mV | 11.8 mV (ss_cold) | schematic |
 | model_match, gain_trimmed, gain_pretrim, trim_low, trim_high, trim_step_max, trim_step_min, offset_chopped, offset_unchopped, noise, inl14, inl15_stretch | see the specification | not built yet | model |
@@ -59,6 +59,10 @@ The two conversion rows sit exactly two chopped half-steps (2 x 0.0496% FS) from
 modulator: the transistor codes are 1414 and -1414 at +0.7 FS where the ideal modulator gives 1412
 and -1412, a difference in the last two decisions, whose weights are 1 and 0. That is the
 quantisation floor the limit allows for, not an analog error.
+
+The op-amp benches take their bias from et_bias, whose current follows its resistor and so runs
+21% low at ss_cold and 34% high at ff_hot. At ff_hot Int1 then draws 312 uA (its budget is 250 uA)
+and its gain falls to 85.8 dB, under the 86 dB design target but above the 80 dB limit.
 
 ## Cells
 
