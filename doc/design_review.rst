@@ -113,6 +113,7 @@ in ``signoff/pending``.
      - In reset the summing nodes are held at VCMI by NMOS switches, the two outputs are shorted
        to each other and Int1's first-stage outputs are shorted, so each CMFB keeps its outputs at
        VCMO. Both integrators leave reset at their working common mode. No VCMO port is needed on
-       the switched-capacitor cells.
+       the switched-capacitor cells. The first reset after power-up lasts twelve cycles, because
+       Int1's SC CMFB corrects 29% of a common-mode error a cycle.
      - reset_cm (project row: summing-node common mode within 50 mV of VCMI at the end of the
        first three integrations of both integrators, every corner).
