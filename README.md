@@ -32,7 +32,7 @@ with c1 = 1/2, c2 = 0.15 and b0 : a1 : a2 = 1 : 1.5 : 2.667. The chopped result 
 
 All figures come from the schematics (transistor level, kit models, junction areas and estimated
 wire loads), from the `signoff run signoff/ellipse_tally.toml` of `make test` in a clean clone on
-2026-12-22 (11 min 15 s on 8 cores), at the four corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -10 C,
+2026-12-22 (10 min 50 s on 8 cores), at the four corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -10 C,
 ss_hot 1.62 V 70 C, ff_hot 1.98 V 70 C). The worst corner is given. No block is drawn yet, so no
 figure comes from an extracted layout, and the model rows wait for the model.
 
