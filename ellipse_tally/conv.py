@@ -125,9 +125,9 @@ def simulate(folders, texts):
         (folder / "conv.sp").write_text(text)
         log = open(folder / "conv.log", "w")
         runs.append((folder, log, subprocess.Popen(["ngspice", "-b", "conv.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
+    codes = [process.wait() for _, _, process in runs]
     results = []
-    for folder, log, process in runs:
-        code = process.wait()
+    for (folder, log, _), code in zip(runs, codes):
         log.close()
         text = (folder / "conv.log").read_text()
         trouble = re.findall(r"(?m)^.*(?:\bError\b|error:|Timestep too small|simulation\(s\) aborted).*$", text)
@@ -156,9 +156,10 @@ def main():
     texts = [deck(timing, vin_fs, os.environ["SIGNOFF_HEADER"], netlist, swapped) for swapped in (False, True)]
     runs = simulate([folder / "plain", folder / "swapped"], texts)
 
-    halves = [decisions(data[:, 0], data[:, 1], timing.samples(), vddd / 2) for data in runs]
-    measured = chopped(*halves, 0.9)
     coefficients, step = caps.design(netlist.read_text())
+    vref = coefficients.vref
+    halves = [decisions(data[:, 0], data[:, 1], timing.samples(), vddd / 2) for data in runs]
+    measured = chopped(*halves, vref)
     ideal = chopped_result(vin_fs * FULL_SCALE, timing.count, coefficients)
 
     currents = []
@@ -169,8 +170,8 @@ def main():
 
     print(f"code_plain = {coi2(halves[0])}")
     print(f"code_swapped = {coi2(halves[1])}")
-    print(f"result_plain_v = {estimate(halves[0], 0.9):.9f}")
-    print(f"result_swapped_v = {estimate(halves[1], 0.9):.9f}")
+    print(f"result_plain_v = {estimate(halves[0], vref):.9f}")
+    print(f"result_swapped_v = {estimate(halves[1], vref):.9f}")
     print(f"chopped_v = {measured:.9f}")
     print(f"ideal_chopped_v = {ideal:.9f}")
     print(f"c1 = {coefficients.c1:.6f}")
