@@ -76,8 +76,8 @@ Output common mode offset (Int1 op-amp)
 
 Gain of 72 dB at ff_hot (Int1 op-amp)
    The NMOS cascodes and the CMFB pairs fell into triode. The second-stage NMOS moved to 2.5/1,
-   the CMFB mirror to 2/2 and the cascode bias device to L = 7; int1_ac at ff_hot now gives
-   91.7 dB.
+   the CMFB mirror to 2/2 and the cascode bias device to L = 7; int1_ac at ff_hot then gave
+   91.7 dB with an ideal 10 uA bias sink (85.8 dB from et_bias, see the next note).
 
 Flicker noise (Int1 op-amp)
    White noise was 19 nV/sqrt(Hz), mostly from the NMOS sinks, and is now 14.5 nV/sqrt(Hz) with
