@@ -18,6 +18,14 @@ xpl2 IB2 IB2 load2 vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16
 
 xbias vdda 0 IB1 IB2 et_bias
 
+* clamps that hold the core in its zero-current state until they are released
+.model clamp sw vt=0.9 vh=0.05 ron=10 roff=1e13
+vclamp hold 0 pwl(0 0 1 0)
+sgp xbias.pg vdda hold 0 clamp
+sgc xbias.vcp vdda hold 0 clamp
+sgn xbias.ng 0 hold 0 clamp
+sgm xbias.vcn 0 hold 0 clamp
+
 .control
 set num_threads=1
 save i(vm1) i(vm2) @m.xbias.xmn11.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmn12.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmn13.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmn14.msky130_fd_pr__nfet_01v8[id]
@@ -65,6 +73,24 @@ if $settle_fast > settle
   let settle_us = $settle_fast * 1e6
 end
 print settle_us
+
+* dead core at the final supply, released at 1 us
+alter @vsup[pwl] = [ 0 $&vfinal 1 $&vfinal ]
+alter @vclamp[pwl] = [ 0 $&vfinal 1u $&vfinal 1.001u 0 ]
+tran 1n 41u 0 5n
+let ib1 = i(vm1)
+let final = ib1[length(ib1)-1]
+let held = ib1[1]
+let outside = abs(ib1 - final) gt 0.05 * abs(final)
+let last_outside = vecmax(time * outside)
+let dead_start_us = (vecmin(time + (time le last_outside)) - 1u) * 1e6
+if final < 2u
+  let dead_start_us = 1000
+end
+let held_ua = abs(held) * 1e6
+print held_ua
+print dead_start_us
+alter @vclamp[pwl] = [ 0 0 1 0 ]
 
 * line, settled at the high supply then at the low one
 alter @vsup[pwl] = [ 0 0 1u $&vhighc 100u $&vhighc 110u $&vlowc ]

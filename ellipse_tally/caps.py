@@ -1,4 +1,8 @@
-"""Capacitor values and loop coefficients, read from the cell netlists that are simulated."""
+"""Capacitor values and loop coefficients, read from the schematic netlists.
+
+An extracted netlist renumbers its devices, so values are always read from the schematics in
+build/netlist, which LVS holds to the layout.
+"""
 
 import os
 import re
@@ -59,6 +63,16 @@ def capacitors(text, cell, constants):
     return found
 
 
+def total(table, name):
+    """One capacitor, or the sum of its units NAME_0, NAME_1, ..."""
+    found = [value for key, value in table.items() if re.fullmatch(rf"{name}(_\d+)?", key)]
+    if not found:
+        raise ValueError(f"no capacitor {name}")
+    if name in table and len(found) > 1:
+        raise ValueError(f"{name} is both one capacitor and a set of units")
+    return sum(found)
+
+
 def design(text, pdk_root=None, code=16):
     """The loop coefficients and the trim step of the netlists in text."""
     constants = mim_constants(pdk_root)
@@ -67,15 +81,25 @@ def design(text, pdk_root=None, code=16):
     adder = capacitors(text, "et_adder", constants)
 
     def pair(table, name):
-        return (table[name + "P"] + table[name + "N"]) / 2
+        return (total(table, name + "P") + total(table, name + "N")) / 2
 
     sampling = pair(int1, "CS")
     units = [value for name, value in int1.items() if re.fullmatch(r"C[FG]P\d+(_\d+)?", name)]
     if len(units) != 47:
         raise ValueError(f"the trim array holds {len(units)} units on one side, not 47")
-    bridge = int1["CBP"]
+    bridge = total(int1, "CBP")
     step = min(units) * bridge / (bridge + sum(units)) / sampling
     b0 = pair(adder, "CB0")
     return Coefficients(c1=sampling / pair(int1, "CI"), c2=pair(int2, "CS2") / pair(int2, "CI2"),
                         b0=1.0, a1=pair(adder, "CA1") / b0, a2=pair(adder, "CA2") / b0,
                         trim=(16 - code) * step), step
+
+
+def schematic_design(folder="build/netlist", pdk_root=None, code=16):
+    """design() of the schematic netlists of the three capacitor cells."""
+    cells = ["et_int1_sc", "et_int2_sc", "et_adder"]
+    paths = [Path(folder, f"{cell}.spice") for cell in cells]
+    missing = [str(path) for path in paths if not path.exists()]
+    if missing:
+        raise FileNotFoundError(f"schematic netlists missing (make netlist): {', '.join(missing)}")
+    return design("\n".join(path.read_text() for path in paths), pdk_root, code)

@@ -1,7 +1,6 @@
 """Checks the loop coefficients with the ideal modulator over the usable range: python3 -m ellipse_tally.coefficients."""
 
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -11,7 +10,6 @@ from .modulator import Coefficients, chopped_result, run
 
 FULL_SCALE = 0.9
 LSB14 = FULL_SCALE / 2 ** 13
-NETLISTS = ["et_int1_sc", "et_int2_sc", "et_adder"]
 
 
 def sweep(k, points=1801):
@@ -49,15 +47,13 @@ def report(name, k):
 
 def main():
     report("plan", Coefficients())
-    folder = Path("build/netlist")
-    texts = [folder / f"{cell}.spice" for cell in NETLISTS]
-    if all(path.exists() for path in texts):
-        coefficients, step = caps.design("\n".join(path.read_text() for path in texts))
-        report("schematics", coefficients)
-        print(f"  {'trim step s (%)':48s} {step * 100:.4f}")
-    else:
-        print("schematics: build/netlist is not built (make netlist)")
+    try:
+        coefficients, step = caps.schematic_design()
+    except FileNotFoundError as error:
+        print(f"schematics: {error}")
         return 1
+    report("schematics", coefficients)
+    print(f"  {'trim step s (%)':48s} {step * 100:.4f}")
     return 0
 
 

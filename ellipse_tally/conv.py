@@ -1,7 +1,7 @@
 """Chopped OSR-64 conversion of the whole circuit, against the ideal modulator.
 
-Run as a signoff command bench: it reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD,
-SIGNOFF_VDDD and SIGNOFF_VIN_FS, and prints err_pct_fs and idda_ua.
+The coefficients of the ideal modulator come from the schematic netlists in build/netlist, never
+from the simulated netlist, whose drawn cells are extracted and renumbered.
 """
 
 import os
@@ -156,7 +156,7 @@ def main():
     texts = [deck(timing, vin_fs, os.environ["SIGNOFF_HEADER"], netlist, swapped) for swapped in (False, True)]
     runs = simulate([folder / "plain", folder / "swapped"], texts)
 
-    coefficients, step = caps.design(netlist.read_text())
+    coefficients, step = caps.schematic_design(ROOT / "build" / "netlist")
     vref = coefficients.vref
     halves = [decisions(data[:, 0], data[:, 1], timing.samples(), vddd / 2) for data in runs]
     measured = chopped(*halves, vref)

@@ -47,3 +47,43 @@ def test_short_trim_array_fails(monkeypatch):
     text = re.sub(r"(?m)^XCGP4_1[45] .*\n", "", CASE.read_text())
     with pytest.raises(ValueError):
         caps.design(text)
+
+
+def split(text):
+    """{cell: its .subckt text} of a netlist holding several cells."""
+    return {block.split()[0]: ".subckt " + block for block in text.split(".subckt ")[1:]}
+
+
+def test_units_add_up_to_their_capacitor(monkeypatch):
+    monkeypatch.setattr(caps, "mim_constants", lambda root=None: KIT)
+    whole, _ = caps.design(CASE.read_text())
+    # Cs of each side as four 50 fF units and Ci as eight: the same 200 and 400 fF
+    units = "\n".join(f"XCS{side}_{k} t b sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1" for side in "PN" for k in range(4))
+    units += "\n" + "\n".join(f"XCI{side}_{k} s o sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85 MF=1 m=1" for side in "PN" for k in range(8))
+    text = re.sub(r"(?m)^XC[SI][PN] .*\n", "", CASE.read_text()).replace(".subckt et_int1_sc a b\n", ".subckt et_int1_sc a b\n" + units + "\n")
+    split_design, _ = caps.design(text)
+    assert split_design.c1 == pytest.approx(whole.c1)
+    assert caps.total(caps.capacitors(text, "et_int1_sc", KIT), "CSP") == pytest.approx(200e-15)
+
+
+def test_renumbered_netlist_is_refused(monkeypatch):
+    monkeypatch.setattr(caps, "mim_constants", lambda root=None: KIT)
+    # an extractor names devices by position, so the schematic's names are gone
+    count = iter(range(1000))
+    text = re.sub(r"(?m)^X\w+ ", lambda match: f"X{next(count)} ", CASE.read_text())
+    with pytest.raises(ValueError):
+        caps.design(text)
+
+
+def test_schematic_folder_is_read(monkeypatch, tmp_path):
+    monkeypatch.setattr(caps, "mim_constants", lambda root=None: KIT)
+    for cell, text in split(CASE.read_text()).items():
+        (tmp_path / f"{cell}.spice").write_text(text)
+    coefficients, step = caps.schematic_design(tmp_path)
+    assert coefficients.c1 == pytest.approx(0.5)
+    assert step == pytest.approx(8 * 8 / (8 + 47 * 8) / 200)
+
+
+def test_missing_schematic_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        caps.schematic_design(tmp_path)

@@ -106,12 +106,12 @@ C {lab_pin.sym} 800 830 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 800 0 0 {name=l68 sig_type=std_logic lab=VSS}
 T {OUTB rises when INP is above INN; the latch takes the outputs only while LATCH is high} 0 1060 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 0 1100 0 0 {name=xs VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -60 1080 0 0 {name=l69 sig_type=std_logic lab=OUTB}
+C {lab_pin.sym} -60 1080 0 0 {name=l69 sig_type=std_logic lab=OUTBB}
 C {lab_pin.sym} -60 1120 0 0 {name=l70 sig_type=std_logic lab=LATCH}
 C {lab_pin.sym} 60 1100 0 0 {name=l71 sig_type=std_logic lab=SB}
 T {gated by LATCH: the reset glitch on the low output lands after LATCH falls} 30 1140 0 0 0.15 0.15 {}
 C {sky130_stdcells/nand2_1.sym} 260 1100 0 0 {name=xr VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 200 1080 0 0 {name=l72 sig_type=std_logic lab=OUTA}
+C {lab_pin.sym} 200 1080 0 0 {name=l72 sig_type=std_logic lab=OUTAB}
 C {lab_pin.sym} 200 1120 0 0 {name=l73 sig_type=std_logic lab=LATCH}
 C {lab_pin.sym} 320 1100 0 0 {name=l74 sig_type=std_logic lab=RB}
 C {sky130_stdcells/nand2_1.sym} 520 1100 0 0 {name=xq VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
@@ -123,3 +123,16 @@ C {sky130_stdcells/nand2_1.sym} 780 1100 0 0 {name=xqb VGND=VSS VNB=VSS VPB=VDDA
 C {lab_pin.sym} 720 1080 0 0 {name=l78 sig_type=std_logic lab=RB}
 C {lab_pin.sym} 720 1120 0 0 {name=l79 sig_type=std_logic lab=D}
 C {lab_pin.sym} 840 1100 0 0 {name=l80 sig_type=std_logic lab=DB}
+T {two inverters on each output: the latch's gate load changes with the held D, and unbuffered it gave the StrongARM a memory of its last decision larger than 0.1 mV} 0 1260 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_1.sym} 0 1300 0 0 {name=xbb1 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 1300 0 0 {name=l81 sig_type=std_logic lab=OUTB}
+C {lab_pin.sym} 40 1300 0 0 {name=l82 sig_type=std_logic lab=OUTB1}
+C {sky130_stdcells/inv_1.sym} 260 1300 0 0 {name=xbb2 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 220 1300 0 0 {name=l83 sig_type=std_logic lab=OUTB1}
+C {lab_pin.sym} 300 1300 0 0 {name=l84 sig_type=std_logic lab=OUTBB}
+C {sky130_stdcells/inv_1.sym} 520 1300 0 0 {name=xba1 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 480 1300 0 0 {name=l85 sig_type=std_logic lab=OUTA}
+C {lab_pin.sym} 560 1300 0 0 {name=l86 sig_type=std_logic lab=OUTA1}
+C {sky130_stdcells/inv_1.sym} 780 1300 0 0 {name=xba2 VGND=VSS VNB=VSS VPB=VDDA VPWR=VDDA prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 740 1300 0 0 {name=l87 sig_type=std_logic lab=OUTA1}
+C {lab_pin.sym} 820 1300 0 0 {name=l88 sig_type=std_logic lab=OUTAB}
