@@ -7,7 +7,7 @@ DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout conv test signoff pytest coefficients crossings clean
+.PHONY: all netlist layout figures conv test signoff pytest coefficients crossings clean
 
 all: conv
 
@@ -29,6 +29,10 @@ build/layout/%.gds: layout/%.tcl
 
 # signoff sim exits 1 while model_match has no value; the job still passes when every other row
 # of the bench was measured and met, and fails on any simulation that did not run
+# the committed layout pictures, drawn again from the GDS
+figures: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/render.py --width 700 build/layout/$$cell.gds doc/figures/$${cell}_layout.png || exit 1; done
+
 conv: netlist layout
 	@signoff sim signoff/ellipse_tally.toml conv --corner tt --out build/conv || { \
 	  test -s build/conv/spec/table.md || exit 1; \

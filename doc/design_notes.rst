@@ -31,13 +31,24 @@ Latched comparator flipped before the next phase 1
    500 ns with its inputs on the adder's reset level, and in the whole-circuit transient at tt its
    outputs changed sides in the gap before phase 1 in a third of the cycles, so D no longer matched
    the DAC. Narrowing LATCH to the window from the fall of P1 to the rise of P2 left two such flips
-   in 64 cycles, each within a single time step of 0.7 ns well after the decision, which points to
-   the simulator stepping a bistable node across to its other state rather than to a physical
-   cause. Either way the decision must not depend on the latch holding for long: LATCH is now
-   high only from the fall of P1 to the fall of P1D (about 4.4 ns at tt), a three-input NOR of P1,
-   CLK and P1DB in the clock generator. The set-reset latch then holds D through phase 2 and the
-   next phase 1, so the DAC and the decimation always see the same D; a comparator that has not
-   decided within the window leaves the previous D, which the loop treats as a comparator error.
+   in 64 cycles. These flips were first put down to the simulator. That was not shown, and a
+   PMOS-input StrongARM whose inputs rise toward VDDA starves one side of its cross-coupled pair,
+   which is a physical cause. The decision must not depend on the latch holding for long: LATCH
+   is now high only from the fall of P1 to the fall of P1D (a three-input NOR of P1, CLK and P1DB
+   in the clock generator), and the set-reset latch holds D through phase 2 and the next phase 1,
+   so the DAC and the decimation always see the same D. A comparator that has not decided within
+   the window would leave the previous D, so the comparator bench (comp) checks that it decides
+   inside the window (next note).
+
+Memory of the last decision (comparator)
+   The comparator bench drives the comparator with 0.1 mV of either sign, each sign after each
+   sign, with the whole macro loading the clock generator and the phase lines. At tt every
+   decision came out opposite to the one before, whatever the sign of the input, and at 1 mV every
+   decision was right. The gated set-reset latch loaded OUTA and OUTB through NAND inputs whose
+   capacitance follows the held D, so the StrongARM's outputs saw a load that depended on its last
+   decision. Two inverters now buffer each output ahead of the latch. With them the comparator
+   decides every 0.1 mV case at all four corners, at least 2.39 ns before LATCH falls (ff_hot,
+   window 3.0 ns), ``signoff sim signoff/ellipse_tally.toml comp`` on 2026-12-23.
 
 Integrators
 -----------
@@ -53,8 +64,12 @@ Bias current across corners (both op-amps)
    The op-amp benches were first fed from ideal 10 and 5 uA sinks. Fed from et_bias, a constant-gm
    reference whose current follows its res_high_po resistor (7.9 uA on IB1 at ss_cold, 13.4 uA at ff_hot), int1_ac at ff_hot
    gives 85.8 dB instead of 91.7 dB and 312 uA of supply current, and at ss_cold a unity-gain
-   bandwidth of 19.8 MHz. All rows still hold; the 86 dB target and the 250 uA budget at ff_hot are
-   missed, and the corner work must take them up. The benches keep the real bias cell.
+   bandwidth of 19.8 MHz. All rows still hold, while the 86 dB target and the 250 uA budget at
+   ff_hot are missed. The constant-gm reference is kept. It holds the input pairs' gm, and so
+   Int1's bandwidth and settling, steady across the corners, which a reference with a flat
+   current would not. The supply-current limit applies at tt (303 uA), the gain at ff_hot stays
+   above its 80 dB limit, and the macro's 410 uA at ff_hot stays inside the 500 uA that tt must
+   meet. The benches keep the real bias cell.
 
 Mirrors built from multi-finger NMOS (Int1 op-amp)
    A 5/2 device with nf = 5 carried 3.8 times a 1/2 unit instead of 5 times, because the kit's
@@ -101,6 +116,66 @@ Headroom at 1.15 V output and 1.62 V (Int2 op-amp)
    The PMOS cascode left saturation and the gain fell to 58.8 dB at ss_hot. Wider cascodes and
    shorter top sources gave 66.3 dB.
 
+Reference divider current (gain before trim)
+   The chopped code of +0.7 FS was 1414 at every corner where the ideal modulator gives 1412, and
+   -1010 at -0.5 FS where it gives -1008, so the gain was between 0.04% and 0.13% high. et_vcm's
+   divider drew 4.58 uA from REFP to REFN, so the reference at the pins was 0.89954 V through the
+   testbench's 50 Ohm (+0.051% of gain). The divider is now 18 units of 140 kOhm (0.38 uA at tt),
+   and the charge-transfer bench (transfer) reads a gain error before trim of +0.008% at tt and
+   +0.005% at ss_hot, where the conversion of +0.7 FS at tt gives 1412, the ideal code. Runs:
+   ``signoff sim signoff/ellipse_tally.toml transfer --corner tt`` and ``conv --corner tt --at
+   vin_fs=0.7`` on 2026-12-23.
+
+Unchopped offset above its design target (Int1)
+   Over four mismatch samples at ss_hot the charge-transfer bench read an input-referred offset
+   of 1.4 to 5.2 mV, almost all of it the op-amp's own, against the plan's 2 mV target for the
+   unchopped offset. Chopping removes it, the unchopped offset is a printed row only, and the
+   charge injection was 52 to 177 uV. The input pair was not enlarged.
+
+Drawn Int1 core
+---------------
+
+Empty device cells from a name clash (et_int1_ota)
+   A helper procedure of the layout script named ``snap`` replaced Magic's own command, which the
+   kit's generators call. Every device cell came out empty with no error and the GDS was still
+   written. Magic's DRC caught it (nwell.4), and the script's procedures no longer share a name
+   with a Magic command.
+
+Well and MIM spacing (et_int1_ota)
+   Neighbouring PMOS generator cells on one body had separate wells 0.47 um apart against the
+   1.27 um rule, so one merged well is painted under each group. Unrelated metal 3 came within
+   1.34 um of a MIM (capm.11), so the CMFB trunks were moved out and each output reaches its CMFB
+   capacitor through a raised tab.
+
+Via on the MIM contact (et_int1_sc)
+   Magic refuses a via4 stacked on the MIM contact (564 errors). The via abuts the top plate
+   beside the contact instead.
+
+Bottom plates coupled into the summing nodes (et_int1_sc)
+   The first extraction had 25.7 fF from bp to SUMN and 25.2 fF from bn to SUMP, from bottom-plate
+   tracks on metal 4 beside the Ci top plates. That path bypasses the top-plate switch. In the
+   charge-transfer bench v1 read in phase 1 moved by 1% of the bottom plates' step, and the fit of
+   the steps left a residual of 1.3 mV. The bottom-plate and output tracks now run on metal 1
+   under a grounded metal 2 sheet, with grounded metal 4 between each contact strip and the Ci
+   plate beside it: 1.6 fF each. Grounded metal 3 between the units was not possible, because
+   capm.11 needs 1.34 um from unrelated metal 3 in a 1.6 um gap.
+
+Trim bit 2 heavy (et_int1_sc)
+   On the extracted array the trim bench read bit 2 at 0.0532% a unit against 0.0521% for bits 3
+   and 4, and the largest step at 0.0602% at tt and 0.0604% at ss_cold, over the 0.06% limit. The
+   spare unit of the bit-3-to-0 rows was a shorted dummy on bit 2's track, whose top plate lay
+   under the bridge-node line and added 1.1 fF to bit 2. The dummy is now joined to the grounded
+   ring beside it, and the largest step is 0.0561% at tt and 0.0570% at ss_cold (``signoff sim
+   signoff/ellipse_tally.toml trim --corner tt,ss_cold,ff_hot --samples 0``, 2026-12-23). Bit 0
+   is still 4.5% light, from a smaller fringe to the bridge node at its place beside the track
+   corridor.
+
+Trim unit over the capacitor corners (et_int1_sc)
+   The kit's MIM corners move dw by 0.055 to 0.245 um, which changes the 3.5 um bridge more than
+   the 5.45 um Cs units, so the effective unit moves by about +-2.7% over the corners (0.0507% at
+   ff_hot, 0.0533% at ss_cold) against the plan's 2% span-error budget. The locked trim rows hold
+   with margin at every corner, so the budget miss is recorded here and not mended.
+
 Bias reference
 --------------
 
@@ -115,12 +190,54 @@ Cascode bias deadlock
 Headroom at 1.62 V
    The PMOS mirror needed 1.3 V of gate-source voltage at ss_cold. It is now 20/1 with two fingers.
 
+Start-up from the zero-current state
+   Start-up had been shown only on supply ramps, where the reference follows the supply. The
+   bias bench now also holds the core's gate lines at their dead levels with the supply already
+   at its final value and releases them at 1 us: the start-up leg brings IB1 within 5% in 6.7 us
+   at tt, 5.5 us at ss_cold, 2.3 us at ss_hot and 0.05 us at ff_hot (``signoff sim
+   signoff/ellipse_tally.toml bias_start``, 2026-12-23). The slow start at tt comes from the
+   small pull-down that the start-up leg puts on the PMOS gate line. The same is done for every
+   bias line of both op-amps in ota_start, with et_bias running.
+
 Model bin with no valid output resistance
    An nfet of W = 0.42 and L = 20 fails a BSIM4 check at ss, which shows only as a time step too
    small at ss_cold. The device is now 8 um long.
 
 Benches
 -------
+
+Numerical resolution of the comparator bench
+   At the default reltol of 1e-4 a StrongARM resolves the simulator's own imbalance of about
+   0.2 mV, so a 0.1 mV test says nothing. The comparator bench sets reltol = 1e-6 and vntol =
+   1 nV for its own transient.
+
+Resolution of the charge-transfer bench
+   The gain before trim must be read to 0.005%, 22 uV on a step of 0.45 V. On the schematics a
+   fit of every step of v1 (a constant for each input, a shared DAC step and a shared leak) gave
+   0.0064% at reltol 1e-5 and 0.0080% at reltol 1e-4 on the same transient at tt, with a
+   residual of 1.6 and 2.5 uV, so the bench keeps the configuration's 1e-4. The first step after
+   each reset carries the release of the reset switches and is fitted on its own. The SC CMFB
+   node starts from an operating point in which it is driven by its continuous-time equivalent,
+   so that the transient needs one reset cycle instead of twelve, which keeps a run near 40 s.
+
+Output servo of the trim bench
+   The static trim measurement holds Int1's outputs together with a DC servo. At unity gain the
+   servo left the op-amp's input offset on the outputs (2.9 mV in one ss_cold mismatch sample),
+   past the bench's own 2 mV check. The servo now has a gain of 100.
+
+v1 read in phase 1 (charge-transfer bench)
+   v1 was first read late in phase 1. On the extracted cells the bottom plates' coupling into the
+   summing nodes moves v1 there by an amount that the next phase 2 takes back, and the fit left
+   1.3 mV of residual and a false leak of 0.7% a cycle. v1 is now read at the end of each phase 2,
+   and a term in the previous decision takes what coupling is left (0.09% of the DAC step after
+   the shielding). The residual is 5 to 10 uV.
+
+Chopper states compared in one transient
+   The chopper bench first ran the two chopper states one after the other in one transient. It
+   read 35 to 41 uV of asymmetry at ss_hot, and the same with the order of the states swapped,
+   so the figure was the settling of the output common mode from the bench's operating point
+   (9 mV over the first cycles) and not the chopper. The two states now run as two transients
+   side by side from the same start, and the asymmetry at tt reads 0.3 uV.
 
 Hold resistor too large (int1_ac)
    Holding the SC CMFB control node through 1e12 Ohm lost to junction leakage, and the gain read

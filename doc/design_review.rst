@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn. Each row below is a failing case found in
 that review, the fix taken and the test or run that covers it. Rows S1 onward come from a second
-reading of the plan. Where the covering part is not built yet, the row says so, and the part stands
-in ``signoff/pending``.
+reading of the plan, rows C1 to C5 from a review of the first circuit, and rows W1 to W5 from a
+review of the work orders for the corners, the layout, the model and the sequencer. Where the
+covering part is not built yet, the row says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +118,84 @@ in ``signoff/pending``.
        Int1's SC CMFB corrects 29% of a common-mode error a cycle.
      - reset_cm (project row: summing-node common mode within 50 mV of VCMI at the end of the
        first three integrations of both integrators, every corner).
+   * - C1
+     - The conversion rows sat at 0.0992% FS with no margin. The transistors gave 1414 and -1010
+       where the ideal modulator gives 1412 and -1008, a gain 0.04% to 0.13% high, and et_vcm's
+       divider drew 4.58 uA through the testbench's 50 Ohm reference resistors (+0.051%).
+     - serious
+     - The divider is 18 units of 140 kOhm (0.38 uA at tt). A charge-transfer bench of Int1
+       (transfer: et_bias, et_vcm, et_chop, et_clkgen and et_int1 with forced decisions at +0.7,
+       0 and -0.7 FS) fits the input's and the DAC's charge separately and reads the gain before
+       trim against REFP - REFN at the sources, with a fit residual of about 2 uV on 0.45 V steps.
+       The same bench gives the offset, the op-amp's offset and the charge injection.
+     - int1_gain_error (project row, at most 0.03%, every corner) and int1_gain_error_samples
+       (30 samples at ss_hot); conv_tt and conv_p07.
+   * - C2
+     - ``make`` ended in ``Error 1`` on a clean clone, because ``signoff sim`` exits 1 while
+       model_match has no value.
+     - serious
+     - The Makefile's conv target passes when every other row of the conv bench was measured and
+       met, says that model_match waits for the model, and fails on any row that was not measured
+       or missed.
+     - ``make`` in the clean-clone CI run.
+   * - C3
+     - Start-up was shown only on supply ramps, where the reference follows the supply. The
+       zero-current state was never forced.
+     - serious
+     - bias_start also holds the core's gate lines at their dead levels with the supply at its
+       final value and releases them (dead_start_us). ota_start does the same for every bias
+       line of both op-amps, with et_bias running.
+     - bias_dead_start and ota_start (project rows, at most 20 us, every corner).
+   * - C4
+     - LATCH lasts about 4 ns, and an undecided comparator keeps its old D. Earlier flips of the
+       latched StrongARM had been blamed on the simulator.
+     - minor
+     - The comparator bench found a memory of the last decision above 0.1 mV, from the latch's
+       state-dependent load on the StrongARM's outputs. Two inverters now buffer each output.
+     - comp_errors (at most 0) and comp_margin (at least 0 ns) at every corner, on the
+       comparator inside the whole macro's clock and phase loads, at reltol 1e-6.
+   * - C5
+     - The constant-gm bias runs 21% low at ss_cold and 34% high at ff_hot, so Int1 draws 312 uA
+       at ff_hot (budget 250 uA) and its gain falls to 85.8 dB (target 86 dB).
+     - minor
+     - Not changed. The constant-gm reference keeps the input pairs' gm, and so the bandwidth and
+       settling, steady over the corners. The budget and the gain target are design targets, and
+       the specification's rows (500 uA at tt, 80 dB at every corner) hold. The reason is kept in
+       the design notes.
+     - int1_ac (int1_gain) and supply_current.
+   * - W1
+     - A clocked trim run of about 42 cycles took about 46 s, so 120 of them and the rest exceeded
+       CI's time.
+     - serious
+     - The trim weights come from a static measurement (an .ac with the phase-2 switches held on),
+       clocked transients start from an operating point that holds the SC CMFB node, and the runs
+       and core-minutes of a CI run are tabled in the design notes.
+     - The run-time table in the design notes; the trim rows.
+   * - W2
+     - conv read capacitor values by instance name from the simulated netlist, which is extracted
+       and renumbered once et_int1_sc is drawn.
+     - serious
+     - Capacitor values always come from the schematic netlists in build/netlist
+       (``ellipse_tally.caps.schematic_design``); units of a split capacitor are summed.
+     - ``tests/test_caps.py`` (a renumbered netlist is refused, units add up, the schematic folder
+       is read); conv on the extracted core.
+   * - W3
+     - With et_seq only driving RST and CHOP, a sequencer that counts the held-over D would pass
+       both its own bench and conv.
+     - serious
+     - conv will read S through d_cosim and hold its difference from the Python decimation of the
+       same D trace to 0; seq_bench gets a case from a D trace recorded in a transistor run.
+     - Pending with the sequencer.
+   * - W4
+     - A crossing case kept as a corner of the main configuration would make every locked row run
+       there.
+     - minor
+     - The crossings run from crossings/crossings.toml by ``make crossings``, outside CI; a kept
+       case goes into a small configuration of its own in signoff/.
+     - doc/crossings.rst.
+   * - W5
+     - Removing et_int1.spice's wire loads would drop the SUMP/SUMN and OUTP/OUTN wires between
+       and beyond the two drawn cells.
+     - minor
+     - Those loads stay in et_int1.spice, estimated again from the drawn cells' port positions.
+     - int1 rows and conv on the extracted core.

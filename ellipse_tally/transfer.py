@@ -44,15 +44,18 @@ class Segment:
 
 
 # decisions that keep v1 within the plan's 1.5 Vr c1 at each input; the first step after a reset carries
-# the reset switches' release and is fitted on its own
+# the reset switches' release and is fitted on its own, and ten cycles keep a run within 40 s
 PLAIN = (
-    Segment(+0.7 * FULL_SCALE, (1, 1, 1, -1), reset_cycles=1),
+    Segment(+0.7 * FULL_SCALE, (1, 1, -1), reset_cycles=1),
     Segment(0.0, (1, 1, -1)),
     Segment(-0.7 * FULL_SCALE, (-1, -1, 1)),
 )
+# the two chopper states run as two transients side by side from the same start, so that the
+# settling of the common modes after the operating point, the same in both, drops out of the
+# difference
 CHOPPED = (
-    Segment(0.0, (1, -1, -1, 1, 1), chop=0, reset_cycles=1),
-    Segment(0.0, (1, -1, -1, 1, 1), chop=1, reset_cycles=1),
+    Segment(0.0, (1, -1, -1, 1, 1), chop=0, reset_cycles=2),
+    Segment(0.0, (1, -1, -1, 1, 1), chop=1, reset_cycles=2),
 )
 
 
@@ -191,7 +194,7 @@ echo "ctl_op = $&v({CTL})"
 """
 
 
-def transient_deck(cells, schedule, timing, ctl):
+def transient_deck(cells, schedule, timing, ctl, name="transfer"):
     stop = timing.rise(len(schedule))
     return f"""* Int1 charge transfer, forced decisions
 {cells}{circuit(schedule, timing)}
@@ -202,7 +205,7 @@ def transient_deck(cells, schedule, timing, ctl):
 set wr_singlescale
 set wr_vecnames
 run
-wrdata transfer.dat v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn)
+wrdata {name}.dat v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn)
 .endc
 .end
 """
@@ -211,16 +214,23 @@ wrdata transfer.dat v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn)
 TROUBLE = re.compile(r"(?mi)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|no convergence|singular matrix).*$")
 
 
-def ngspice(folder, name, text):
+def ngspice(folder, decks):
+    """Run {name: text} decks side by side, one ngspice process each; {name: log}."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / f"{name}.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    trouble = TROUBLE.findall(log)
-    if done.returncode != 0 or trouble:
-        raise RuntimeError(f"ngspice failed in {folder / name}.sp ({done.returncode}): {trouble[:2]}")
-    return log
+    runs = {}
+    for name, text in decks.items():
+        (folder / f"{name}.sp").write_text(text)
+        runs[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                      stderr=subprocess.STDOUT, text=True)
+    logs = {}
+    for name, process in runs.items():
+        log = process.communicate()[0]
+        (folder / f"{name}.log").write_text(log)
+        trouble = TROUBLE.findall(log)
+        if process.returncode != 0 or trouble:
+            raise RuntimeError(f"ngspice failed in {folder / name}.sp ({process.returncode}): {trouble[:2]}")
+        logs[name] = log
+    return logs
 
 
 def read_value(log, name):
@@ -271,24 +281,25 @@ def previous_decision(schedule, n):
     return schedule.decision[n - 1]
 
 
-def fit_steps(v1, schedule):
+def fit_steps(v1, schedule, leak=True):
     counted = steps_in_segment(schedule, len(v1))
     segments = sorted(set(schedule.segment[n] for n in counted))
     releases = [n for n in counted if n > 0 and schedule.reset[n - 1]]
-    if len(counted) < len(segments) + len(releases) + 4:
+    if len(counted) < len(segments) + len(releases) + 3 + leak:
         raise RuntimeError("too few counted cycles to fit")
     rows, targets = [], []
     for n in counted:
         row = [1.0 if schedule.segment[n] == segment and n not in releases else 0.0 for segment in segments]
         row += [1.0 if n == release else 0.0 for release in releases]
-        rows.append(row + [-schedule.decision[n], -previous_decision(schedule, n), v1[n]])
+        rows.append(row + [-schedule.decision[n], -previous_decision(schedule, n)] + [v1[n]] * leak)
         targets.append(v1[n + 1] - v1[n])
     rows, targets = np.array(rows), np.array(targets)
     solution, *_ = np.linalg.lstsq(rows, targets, rcond=None)
     residual = float(np.sqrt(np.mean((rows @ solution - targets) ** 2)))
     constants = np.full(max(schedule.segment) + 1, np.nan)
     constants[segments] = solution[: len(segments)]
-    return Fit(constants, float(solution[-3] + solution[-2]), float(solution[-2]), float(solution[-1]), residual)
+    beta, echo = solution[len(segments) + len(releases):][:2]
+    return Fit(constants, float(beta + echo), float(echo), float(solution[-1]) if leak else 0.0, residual)
 
 
 def opamp_offset(summing, v1, schedule):
@@ -338,18 +349,42 @@ def chop_figures(fit, schedule):
     }
 
 
+def simulate(folder, cells, runs, timing):
+    """v1 and the summing nodes of each run's schedule, joined as one schedule would read them.
+
+    Every run after the first starts with a reset cycle, whose start state is never used, so its
+    first sample is dropped and the rest line up with the joined schedule.
+    """
+    names = [f"transfer{index}" for index in range(len(runs))]
+    logs = ngspice(folder, {f"operating{index}": operating_deck(cells, schedule, timing) for index, schedule in enumerate(runs)})
+    controls = [read_value(logs[f"operating{index}"], "ctl_op") for index in range(len(runs))]
+    ngspice(folder, {name: transient_deck(cells, schedule, timing, ctl, name) for name, schedule, ctl in zip(names, runs, controls)})
+    v1_parts, summing_parts = [], []
+    for index, (name, schedule) in enumerate(zip(names, runs)):
+        if not schedule.reset[0]:
+            raise RuntimeError("a run must start in reset")
+        v1, summing = samples(folder / f"{name}.dat", schedule, timing)
+        if len(v1) < len(schedule) + 1:
+            raise RuntimeError(f"the transient {name} stopped early")
+        v1_parts.append(v1 if index == 0 else v1[1:])
+        summing_parts.append(summing)
+    return np.concatenate(v1_parts), np.concatenate(summing_parts), controls
+
+
 def measure(folder, header, netlist, chop=False, timing=Timing()):
-    schedule = Schedule.of(CHOPPED if chop else PLAIN)
     cells = cells_text(header, netlist)
-    log = ngspice(folder, "operating", operating_deck(cells, schedule, timing))
-    ctl = read_value(log, "ctl_op")
-    ngspice(folder, "transfer", transient_deck(cells, schedule, timing, ctl))
-    v1, summing = samples(folder / "transfer.dat", schedule, timing)
-    if len(v1) < len(schedule) + 1:
-        raise RuntimeError("the transient stopped early")
-    fit = fit_steps(v1, schedule)
+    if chop:
+        runs = [Schedule.of([segment]) for segment in CHOPPED]
+        schedule = Schedule.of(CHOPPED)
+    else:
+        runs = [Schedule.of(PLAIN)]
+        schedule = runs[0]
+    v1, summing, controls = simulate(folder, cells, runs, timing)
+    # the chopper comparison leaves the leak out: the zero-input steps stay small, and the transfer
+    # bench measures the leak
+    fit = fit_steps(v1, schedule, leak=not chop)
     figures = chop_figures(fit, schedule) if chop else plain_figures(fit, summing, v1, schedule)
-    figures["ctl_op"] = ctl
+    figures["ctl_op"] = controls[0]
     return figures
 
 

@@ -56,13 +56,13 @@ def test_chopper_asymmetry_is_half_the_difference():
     beta = 0.5 * VREF
     # offsets of 30 uV and 10 uV at the input in the two states
     v1 = integrate(schedule, beta / VREF, beta, [30e-6 * 0.5, 10e-6 * 0.5], release=-2e-4)
-    figures = transfer.chop_figures(transfer.fit_steps(v1, schedule), schedule)
+    figures = transfer.chop_figures(transfer.fit_steps(v1, schedule, leak=False), schedule)
     assert figures["offset_chop0_uv"] == pytest.approx(30, rel=1e-6)
     assert figures["offset_chop1_uv"] == pytest.approx(10, rel=1e-6)
     assert figures["chop_residual_uv"] == pytest.approx(10, rel=1e-6)
     # the other order gives the other sign and the same magnitude
     v1 = integrate(schedule, beta / VREF, beta, [10e-6 * 0.5, 30e-6 * 0.5], release=-2e-4)
-    figures = transfer.chop_figures(transfer.fit_steps(v1, schedule), schedule)
+    figures = transfer.chop_figures(transfer.fit_steps(v1, schedule, leak=False), schedule)
     assert figures["chop_residual_uv"] == pytest.approx(-10, rel=1e-6)
     assert figures["chop_residual_abs_uv"] == pytest.approx(10, rel=1e-6)
 
@@ -78,7 +78,7 @@ def test_only_counted_steps_are_fitted():
     schedule = Schedule.of(CHOPPED)
     used = transfer.steps_in_segment(schedule, len(schedule) + 1)
     assert used == schedule.counted()
-    assert transfer.steps_in_segment(schedule, 4) == [1, 2]
+    assert transfer.steps_in_segment(schedule, 5) == [2, 3]
 
 
 def test_decisions_keep_v1_in_range():
