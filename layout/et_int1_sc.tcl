@@ -357,7 +357,22 @@ set xring1 [expr {$mx(-1) + $unit / 2.0 + 0.9}]
 set xring2 [expr {$mx(12) - $unit / 2.0 + 0.3}]
 for {set g 0} {$g <= 8} {incr g} {
     set y [gap_middle $g]
-    hwire m2 $y [expr {$xring1 - 0.3}] [expr {$xring2 + 0.3}] 1.65
+    if {$g == 0 || $g == 8} {
+        # The outer gaps hold OUTN's third track, and a whole sheet over it gave OUTN
+        # 30 fF more ground than OUTP. Here the sheet covers the Cs units only, where it
+        # screens BN from SUMP, and a narrow strip on the dummy side ties it to the ring.
+        set row [expr {$g == 0 ? 0 : 7}]
+        hwire m2 [expr {$y + ($g == 0 ? -0.675 : 0.675)}] [expr {$xring1 - 0.3}] [expr {$xring2 + 0.3}] 0.3
+        hwire m2 $y [expr {$xring1 - 0.3}] [expr {$xring1 + 0.6}] 1.65
+        hwire m2 $y [expr {$xring2 - 0.6}] [expr {$xring2 + 0.3}] 1.65
+        for {set c 0} {$c < 12} {incr c} {
+            if {[lindex $units [expr {12 * $row + $c}]] in {SP SN}} {
+                hwire m2 $y [expr {$mx($c) - $unit / 2.0 - 0.65}] [expr {$mx($c) + $unit / 2.0 + 0.65}] 1.65
+            }
+        }
+    } else {
+        hwire m2 $y [expr {$xring1 - 0.3}] [expr {$xring2 + 0.3}] 1.65
+    }
     foreach xr [list $xring1 $xring2] {
         via2 $xr $y
     }
@@ -401,14 +416,52 @@ for {set r 0} {$r < 8} {incr r} {
     }
 }
 
+# SUMP has a line in three gaps and SUMN in two. Grounded metal 4 fills the N gaps
+# between the necks, and a grounded strip lies under the SUMN spine, so that both
+# summing nodes see the same ground. The fill keeps 0.4 um from the necks, plate
+# contacts and Cs top plates, which are wide metal.
+for {set g 2} {$g <= 6} {incr g 4} {
+    set y [gap_middle $g]
+    for {set c 0} {$c < 12} {incr c} {
+        if {[lindex $units [expr {12 * $g + $c}]] ne "IN"} {
+            continue
+        }
+        rect m4 [expr {$mx($c) - 2.93}] [expr {$y - 0.375}] [expr {$mx($c) - 0.99}] [expr {$y + 0.375}]
+        if {$c < 11} {
+            set next [expr {[lindex $units [expr {12 * $g + $c + 1}]] eq "IN" ? $mx($c) + 4.765 : $mx($c) + 5.425}]
+        } else {
+            set next [expr {$x(TN) - 1.0}]
+        }
+        rect m4 [expr {$mx($c) + 0.99}] [expr {$y - 0.375}] $next [expr {$y + 0.375}]
+    }
+    via3 $mx(12) $y
+}
+rect m4 [expr {$x(SUMN) - 1.2}] [expr {$ytr + 1.0}] [expr {$x(SUMN) + 1.35}] [expr {$my(8) + 0.3}]
+hwire m4 $my(8) [expr {$mx(12) + 3.6}] [expr {$x(SUMN) + 1.2}] 0.6
+
 # top-plate lines out to their spines: summing nodes on metal 5, top plates on metal 4
 foreach key [array names line] {
     lassign [split $key ,] net y
     set xp [lsort -real $line($key)]
+
+    # The lines of the outer gaps lean 0.45 um towards the dummies, off the slot in
+    # metal 4 beside the Cs top plates of the end rows, through which they saw BN and
+    # TN. A pad as wide as the line still covers each via.
+    set yline $y
+    if {$y == [gap_middle 0]} {
+        set yline [expr {$y - 0.45}]
+    } elseif {$y == [gap_middle 8]} {
+        set yline [expr {$y + 0.45}]
+    }
     if {[dict get $exit $net] eq "left"} {
-        hwire m5 $y [expr {$x($net) - 0.8}] [expr {[lindex $xp end] + 0.8}] 1.6
+        hwire m5 $yline [expr {$x($net) - 0.8}] [expr {[lindex $xp end] + 0.8}] 1.6
     } else {
-        hwire m5 $y [expr {[lindex $xp 0] - 0.8}] [expr {$x($net) + 0.8}] 1.6
+        hwire m5 $yline [expr {[lindex $xp 0] - 0.8}] [expr {$x($net) + 0.8}] 1.6
+    }
+    if {$yline != $y} {
+        foreach xv $xp {
+            hwire m5 $y [expr {$xv - 0.8}] [expr {$xv + 0.8}] 1.6
+        }
     }
     if {$net in {TP TN}} {
         via4 $x($net) $y
@@ -511,6 +564,21 @@ foreach side {P N} {
         }
         via3 $x($net) $y
         lappend reach($net) $y
+    }
+
+    # Every other unit gets about 0.5 fF of fringe to the bridge node from its share of
+    # a track along the rows, and the P unit of bit 0 another 0.17 fF from the top via
+    # of a right-hand neighbour. Bit 0 makes them up with a metal-2 stub from its riser
+    # along its own track level, which passes under the strips of bit 1 instead of
+    # screening their track; metal 3 must keep 1.34 um from the MiM layer. The lengths
+    # give bit 0 the 1.52 fF of the other units.
+    set y [lindex [split [array names strips G${side}0,*] ,] 1]
+    set xr $x(G${side}0)
+    via2 $xr $y
+    if {$side eq "P"} {
+        hwire m2 $y [expr {$xr - 45.5}] [expr {$xr + 0.2}] 1.0
+    } else {
+        hwire m2 $y [expr {$xr - 0.2}] [expr {$xr + 23.5}] 1.0
     }
 
     # bridge under the spine of its bridge node, plate contact towards the top-plate spine
