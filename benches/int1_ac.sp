@@ -52,8 +52,15 @@ vin ins 0 0.9
 rinp ins inpt 5k
 rinn ins innt 5k
 
+* the SC CMFB node starts where the sampled loop settles, driven by its continuous-time equivalent
+* until a clamp lets it go at 10 ns, so twenty cycles settle what is left
+.model release sw vt=0.9 vh=0.05 ron=10 roff=1e13
+vrelease released 0 pwl(0 1.8 10n 1.8 12n 0)
+bctlt ctlt 0 v = v(xt.vbref) + (v(outpt) + v(outnt)) / 2 - v(vcmot)
+sctlt ctlt xt.ctl released 0 release
+
 * output common-mode step after the operating point is read
-vcmot0 vcmots 0 pulse({vcmo} {vcmo+vstep} 52u 10n 10n 1 2)
+vcmot0 vcmots 0 pulse({vcmo} {vcmo+vstep} 22u 10n 10n 1 2)
 rcmot vcmots vcmot 40k
 xcmot vcmot 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=1 m=1
 
@@ -126,13 +133,13 @@ set num_threads=1
 
 * clocked transient
 save v(xt.ctl) v(outpt) v(outnt) i(vddat)
-tran 2n 72u
-meas tran ctlhold avg v(xt.ctl) from=49.6u to=49.99u
-meas tran idd avg i(vddat) from=40u to=50u
+tran 2n 42u
+meas tran ctlhold avg v(xt.ctl) from=19.6u to=19.99u
+meas tran idd avg i(vddat) from=10u to=20u
 let outcm = (v(outpt) + v(outnt)) / 2
-meas tran cm0 find outcm at=53.99u
-meas tran cm1 find outcm at=55.99u
-meas tran cmend find outcm at=71.99u
+meas tran cm0 find outcm at=23.99u
+meas tran cm1 find outcm at=25.99u
+meas tran cmend find outcm at=41.99u
 let idd_ua = abs(idd) * 1e6
 let cm_step_ratio = sqrt(abs((cm1 - cmend) / (cm0 - cmend)))
 set idd_ua = "$&idd_ua"

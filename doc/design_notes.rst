@@ -166,9 +166,24 @@ Trim bit 2 heavy (et_int1_sc)
    spare unit of the bit-3-to-0 rows was a shorted dummy on bit 2's track, whose top plate lay
    under the bridge-node line and added 1.1 fF to bit 2. The dummy is now joined to the grounded
    ring beside it, and the largest step is 0.0561% at tt and 0.0570% at ss_cold (``signoff sim
-   signoff/ellipse_tally.toml trim --corner tt,ss_cold,ff_hot --samples 0``, 2026-12-23). Bit 0
-   is still 4.5% light, from a smaller fringe to the bridge node at its place beside the track
-   corridor.
+   signoff/ellipse_tally.toml trim --corner tt,ss_cold,ff_hot --samples 0``, 2026-12-23).
+
+Trim bit 0 light (et_int1_sc)
+   Every trim unit's bottom-plate net sees about 1.52 fF of fringe to the bridge node, which adds
+   to the unit, but the bit-0 unit beside the track corridor saw 0.85 fF (P) and 1.31 fF (N): it
+   lacked its share of a track along the rows and, on P, a neighbour's top via. Bit 0 read 4.5%
+   light. A metal 2 stub along bit 0's own track level, under the strips, brings both sides to
+   1.52 fF, and the largest step at ss_cold falls from 0.0570% to 0.0551%. Stubs on metal 4
+   screened bit 1's track, and on metal 3 they broke the MIM spacing.
+
+Summing nodes unbalanced (et_int1_sc)
+   After the shielding SUMP had 113 fF to VSS and SUMN 77 fF, because the common-centroid row
+   order of the Cs and Ci units gives SUMP's lines three gaps of the array and SUMN's two. The
+   difference turns every common-mode movement of the summing nodes into a differential error.
+   No row order that keeps the array common-centroid with one Ci type a gap is free of it, so
+   grounded metal 4 was added on the N side. The two summing nodes now differ by 1.0 fF, the
+   outputs by 1.0 fF and the top plates by 0.3 fF in total to the static nets. The balance is
+   tuned to Magic's extraction, so any change to the array must read it again.
 
 Trim unit over the capacitor corners (et_int1_sc)
    The kit's MIM corners move dw by 0.055 to 0.245 um, which changes the 3.5 um bridge more than
@@ -250,7 +265,7 @@ Parameters in node positions
 Run time
 --------
 
-A conversion at tt was timed on the 8-core design machine, one ngspice thread per transient.
+A conversion at tt was first timed on the schematics, one ngspice thread per transient.
 
 .. list-table::
    :header-rows: 1
@@ -266,8 +281,72 @@ A conversion at tt was timed on the 8-core design machine, one ngspice thread pe
        six transients at once
      - 4 min 33 s
 
-One transient came within 15 s of the 8-minute budget, so the conv bench now runs the two halves
-of a chopped result as two transients in parallel, each with its own power-up reset. Both forms
-gave the same codes at +0.7 FS (1414 and -1414). CHOP still changes only while RST is high,
-during the power-up reset of the swapped half. A whole ``signoff run`` of the configuration with
-the one-transient bench took 10 min 21 s with ``-j 8``.
+One transient came within 15 s of the 8-minute budget, so the conv bench runs the two halves of a
+chopped result as two transients in parallel, each with its own power-up reset. Both forms gave
+the same codes at +0.7 FS. CHOP still changes only while RST is high.
+
+With Int1 extracted, every bench of the models configuration was run at once, ``time signoff sim
+signoff/ellipse_tally.toml int1_ac int2_ac bias_start sw_ron conv reset_cm transfer chop comp
+ota_start trim -j 8`` on 2026-12-23 (commit d719939). It took 38 min 46 s of wall time and
+305 core-minutes of ngspice. The table gives each bench's runs and the sum of their wall times,
+read from the run folders. With eight runs and the second processes of conv and chop sharing
+eight cores, each run took longer than it does alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Processes a run
+     - Sum of wall times
+     - Longest run
+   * - conv
+     - 6
+     - 2
+     - 112 min
+     - 19 min 52 s
+   * - chop (30 samples at ss_hot)
+     - 30
+     - 2
+     - 50 min
+     - 117 s
+   * - int1_ac
+     - 4
+     - 1
+     - 45 min
+     - 12 min 9 s
+   * - trim (30 samples at 4 corners)
+     - 120
+     - 1
+     - 34 min
+     - 35 s
+   * - transfer (4 corners, 30 samples at ss_hot)
+     - 34
+     - 1
+     - 33 min
+     - 84 s
+   * - comp
+     - 4
+     - 1
+     - 18 min
+     - 4 min 54 s
+   * - reset_cm
+     - 4
+     - 1
+     - 13 min
+     - 3 min 30 s
+   * - ota_start, sw_ron, bias_start, int2_ac
+     - 16
+     - 1
+     - 1.3 min
+     - 8 s
+
+That leaves no room in CI's 30 minutes, so the long settling at the start of three benches was
+replaced by an operating point that drives Int1's SC CMFB node by its continuous-time equivalent
+(ctl = vbref + output common mode - VCMO), from which the transient starts with .ic on ctl. conv
+now resets for 3 cycles instead of 12 before each half, int1_ac settles for 20 cycles instead of
+50 (its figures at tt are unchanged: 96.43 dB, 24.53 MHz, 88.89 deg, 129.3 deg), and the chopper
+bench runs 5 cycles a state instead of 7. Alone, int1_ac then takes 3 min 47 s at tt, a sample of
+the chopper bench 59 s for two states and the charge-transfer bench at ss_hot together on two
+cores, and a conversion of +0.7 FS at tt 7 min 29 s for its two halves (14.8 core-minutes, with
+the two runs above beside it). The CI time of the landing is given in its closing record.

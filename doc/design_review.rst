@@ -55,8 +55,10 @@ covering part is not built yet, the row says so, and the part stands in ``signof
        the AC figures would be taken at an arbitrary bias.
      - serious
      - int1_ac runs a clocked transient of the integrator first and holds the settled control-node
-       voltage for the AC analyses. A common-mode step in the same transient judges the sampled
-       refresh.
+       voltage for the AC analyses. The transient starts from an operating point in which the node
+       is driven by the loop's continuous-time equivalent and settles for 20 cycles, which at
+       0.71 a cycle leaves well under 0.1% of the start's error. A common-mode step in the same
+       transient judges the sampled refresh.
      - int1_ac (int1_cm2_pm, and cm_step_ratio in its log).
    * - R6
      - Start-up time measured from a ramp's crossing of 1.6 V was really a line-regulation test.
@@ -192,7 +194,7 @@ covering part is not built yet, the row says so, and the part stands in ``signof
      - minor
      - The crossings run from crossings/crossings.toml by ``make crossings``, outside CI; a kept
        case goes into a small configuration of its own in signoff/.
-     - doc/crossings.rst.
+     - The record "Crossings of the operating ranges" (every crossing, failures too).
    * - W5
      - Removing et_int1.spice's wire loads would drop the SUMP/SUMN and OUTP/OUTN wires between
        and beyond the two drawn cells.

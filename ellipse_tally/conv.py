@@ -5,15 +5,13 @@ from the simulated netlist, whose drawn cells are extracted and renumbered.
 """
 
 import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import caps
+from . import caps, ngspice
 from .decimate import chopped, coi2, estimate
 from .modulator import chopped_result
 
@@ -21,6 +19,7 @@ FULL_SCALE = 0.9
 REFP, REFN = 1.35, 0.45
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/et_int1.spice", "spice/et_int2.spice", "spice/et_adc.spice"]
+OTA = "xadc.xint1.xota"
 
 
 @dataclass(frozen=True)
@@ -34,7 +33,7 @@ class Timing:
     count: int = 64
     period: float = 1e-6
     first_rise: float = 0.5e-6
-    power_up_cycles: int = 12
+    power_up_cycles: int = 3
     edge: float = 2e-9
 
     def rise(self, cycle):
@@ -44,8 +43,9 @@ class Timing:
     def start(self):
         """The cycle whose CLK rise ends the reset and starts phase 1 of decision 0.
 
-        The reset also covers power-up: the SC common-mode loop of Int1 settles by about 0.7
-        a cycle from wherever the operating point left it, so it is held for twelve cycles.
+        The transient starts from an operating point that holds Int1's SC CMFB node where the
+        sampled loop settles, so three cycles of reset serve here as between the two halves.
+        The product's first reset after power-up lasts twelve cycles.
         """
         return self.power_up_cycles
 
@@ -70,7 +70,8 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.12g} {value}" for time, value in points) + ")"
 
 
-def deck(timing, vin_fs, header, netlist, swapped, code=16):
+def deck(timing, vin_fs, header, netlist, swapped, code=16, ctl=None):
+    """The transient of one half, or with ctl None the operating point that gives ctl."""
     edge, high = timing.edge, "{vddd}"
     reset = [(0, high), (timing.reset_end, high), (timing.reset_end + edge, 0)]
     chop = [(0, 0), (timing.chop_flip, 0), (timing.chop_flip + edge, high if swapped else 0)]
@@ -104,7 +105,18 @@ vchop chop 0 {pwl(chop)}
 {trim}
 
 xadc vdda vddd 0 inp inn refp refn clk rst chop trim0 trim1 trim2 trim3 trim4 d et_adc
+{analysis(timing, ctl)}.end
+"""
 
+
+def analysis(timing, ctl):
+    if ctl is None:
+        return f"""{ngspice.cmfb_servo(OTA, "xadc.v1p", "xadc.v1n", "xadc.vcmo")}.control
+op
+echo "ctl_op = $&v({OTA}.ctl)"
+.endc
+"""
+    return f""".ic v({OTA}.ctl)={ctl:.6f}
 .save v(d) i(vdda)
 .tran 10n {timing.stop:.12g}
 .control
@@ -113,26 +125,14 @@ set wr_vecnames
 run
 wrdata conv.dat v(d) i(vdda)
 .endc
-.end
 """
 
 
 def simulate(folders, texts):
     """Both halves at once, one ngspice process each."""
-    runs = []
-    for folder, text in zip(folders, texts):
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "conv.sp").write_text(text)
-        log = open(folder / "conv.log", "w")
-        runs.append((folder, log, subprocess.Popen(["ngspice", "-b", "conv.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)))
-    codes = [process.wait() for _, _, process in runs]
+    ngspice.run({folder / "conv.sp": text for folder, text in zip(folders, texts)})
     results = []
-    for (folder, log, _), code in zip(runs, codes):
-        log.close()
-        text = (folder / "conv.log").read_text()
-        trouble = re.findall(r"(?m)^.*(?:\bError\b|error:|Timestep too small|simulation\(s\) aborted).*$", text)
-        if code != 0 or trouble:
-            raise RuntimeError(f"ngspice failed in {folder.name} ({code}): {trouble[:2]}")
+    for folder in folders:
         data = np.loadtxt(folder / "conv.dat", skiprows=1)
         if data.ndim != 2 or data.shape[1] < 3:
             raise RuntimeError(f"{folder.name}/conv.dat holds no waveform")
@@ -153,7 +153,12 @@ def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     timing = Timing()
-    texts = [deck(timing, vin_fs, os.environ["SIGNOFF_HEADER"], netlist, swapped) for swapped in (False, True)]
+    header = os.environ["SIGNOFF_HEADER"]
+    # CHOP is low in both halves at the start, so one operating point serves both
+    operating = folder / "operating" / "conv.sp"
+    log = ngspice.run({operating: deck(timing, vin_fs, header, netlist, False)})[operating]
+    ctl = ngspice.value(log, "ctl_op")
+    texts = [deck(timing, vin_fs, header, netlist, swapped, ctl=ctl) for swapped in (False, True)]
     runs = simulate([folder / "plain", folder / "swapped"], texts)
 
     coefficients, step = caps.schematic_design(ROOT / "build" / "netlist")

@@ -16,21 +16,21 @@ compared instead, each after its own reset: the chopped result keeps half their 
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from . import ngspice
+
 FULL_SCALE = 0.9
 REFP, REFN = 1.35, 0.45
 VREF = REFP - REFN
 ROOT = Path(__file__).resolve().parent.parent
 LEVEL = ROOT / "spice" / "et_int1.spice"
-CTL = "xint1.xota.ctl"
-VBREF = "xint1.xota.vbref"
+OTA = "xint1.xota"
+CTL = OTA + ".ctl"
 
 
 @dataclass(frozen=True)
@@ -54,8 +54,8 @@ PLAIN = (
 # settling of the common modes after the operating point, the same in both, drops out of the
 # difference
 CHOPPED = (
-    Segment(0.0, (1, -1, -1, 1, 1), chop=0, reset_cycles=2),
-    Segment(0.0, (1, -1, -1, 1, 1), chop=1, reset_cycles=2),
+    Segment(0.0, (1, -1, -1, 1), chop=0, reset_cycles=1),
+    Segment(0.0, (1, -1, -1, 1), chop=1, reset_cycles=1),
 )
 
 
@@ -177,15 +177,10 @@ xlun un 0 sky130_fd_pr__cap_mim_m3_1 W=5.3 L=5.3 MF=1 m=1
 
 
 def operating_deck(cells, schedule, timing):
-    """Reset state, with the SC CMFB node driven by its continuous-time equivalent.
-
-    In steady state the sampled CMFB leaves ctl = vbref + (output common mode - VCMO); the .op
-    holds ctl there so that the transient can start from it instead of from twelve cycles of reset.
-    """
+    """Reset state, with the SC CMFB node driven by its continuous-time equivalent."""
     return f"""* Int1 charge transfer, operating point of the reset state
 {cells}{circuit(schedule, timing)}
-bctl ctl_s 0 v = v({VBREF}) + (v(v1p) + v(v1n)) / 2 - v(vcmo)
-rctl ctl_s {CTL} 1
+{ngspice.cmfb_servo(OTA, "v1p", "v1n", "vcmo")}
 .control
 op
 echo "ctl_op = $&v({CTL})"
@@ -209,35 +204,6 @@ wrdata {name}.dat v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn)
 .endc
 .end
 """
-
-
-TROUBLE = re.compile(r"(?mi)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|no convergence|singular matrix).*$")
-
-
-def ngspice(folder, decks):
-    """Run {name: text} decks side by side, one ngspice process each; {name: log}."""
-    folder.mkdir(parents=True, exist_ok=True)
-    runs = {}
-    for name, text in decks.items():
-        (folder / f"{name}.sp").write_text(text)
-        runs[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
-                                      stderr=subprocess.STDOUT, text=True)
-    logs = {}
-    for name, process in runs.items():
-        log = process.communicate()[0]
-        (folder / f"{name}.log").write_text(log)
-        trouble = TROUBLE.findall(log)
-        if process.returncode != 0 or trouble:
-            raise RuntimeError(f"ngspice failed in {folder / name}.sp ({process.returncode}): {trouble[:2]}")
-        logs[name] = log
-    return logs
-
-
-def read_value(log, name):
-    match = re.search(rf"(?m)^{name} = ([-+0-9.eE]+)\s*$", log)
-    if not match:
-        raise RuntimeError(f"ngspice printed no {name}")
-    return float(match[1])
 
 
 def samples(path, schedule, timing):
@@ -356,9 +322,10 @@ def simulate(folder, cells, runs, timing):
     first sample is dropped and the rest line up with the joined schedule.
     """
     names = [f"transfer{index}" for index in range(len(runs))]
-    logs = ngspice(folder, {f"operating{index}": operating_deck(cells, schedule, timing) for index, schedule in enumerate(runs)})
-    controls = [read_value(logs[f"operating{index}"], "ctl_op") for index in range(len(runs))]
-    ngspice(folder, {name: transient_deck(cells, schedule, timing, ctl, name) for name, schedule, ctl in zip(names, runs, controls)})
+    operating = [folder / f"operating{index}.sp" for index in range(len(runs))]
+    logs = ngspice.run({path: operating_deck(cells, schedule, timing) for path, schedule in zip(operating, runs)})
+    controls = [ngspice.value(logs[path], "ctl_op") for path in operating]
+    ngspice.run({folder / f"{name}.sp": transient_deck(cells, schedule, timing, ctl, name) for name, schedule, ctl in zip(names, runs, controls)})
     v1_parts, summing_parts = [], []
     for index, (name, schedule) in enumerate(zip(names, runs)):
         if not schedule.reset[0]:

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ellipse_tally import transfer
+from ellipse_tally import ngspice, transfer
 from ellipse_tally.transfer import CHOPPED, PLAIN, VREF, Schedule, Timing
 
 
@@ -78,7 +78,7 @@ def test_only_counted_steps_are_fitted():
     schedule = Schedule.of(CHOPPED)
     used = transfer.steps_in_segment(schedule, len(schedule) + 1)
     assert used == schedule.counted()
-    assert transfer.steps_in_segment(schedule, 5) == [2, 3]
+    assert transfer.steps_in_segment(schedule, 4) == [1, 2]
 
 
 def test_decisions_keep_v1_in_range():
@@ -107,8 +107,8 @@ def test_garbled_waveform_fails(tmp_path):
 
 def test_missing_value_in_a_log_fails():
     with pytest.raises(RuntimeError):
-        transfer.read_value("ctl = 0.7\n", "ctl_op")
-    assert transfer.read_value("ctl_op = 7.3867e-01\n", "ctl_op") == pytest.approx(0.73867)
+        ngspice.value("ctl = 0.7\n", "ctl_op")
+    assert ngspice.value("ctl_op = 7.3867e-01\n", "ctl_op") == pytest.approx(0.73867)
 
 
 def test_bottom_plate_echo_counts_toward_the_dac():

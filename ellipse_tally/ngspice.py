@@ -1,0 +1,44 @@
+"""ngspice runs side by side, one process each, and the values they print."""
+
+import re
+import subprocess
+from pathlib import Path
+
+TROUBLE = re.compile(r"(?mi)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|no convergence|singular matrix).*$")
+
+
+def run(decks):
+    """Write and run {deck path: text} at once; {deck path: log}. Any failure raises."""
+    processes = {}
+    for path, text in decks.items():
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        processes[path] = subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=subprocess.PIPE,
+                                           stderr=subprocess.STDOUT, text=True)
+    logs = {}
+    for path, process in processes.items():
+        log = process.communicate()[0]
+        path.with_suffix(".log").write_text(log)
+        trouble = TROUBLE.findall(log)
+        if process.returncode != 0 or trouble:
+            raise RuntimeError(f"ngspice failed in {path} ({process.returncode}): {trouble[:2]}")
+        logs[path] = log
+    return logs
+
+
+def value(log, name):
+    """A value that a deck printed as 'name = number'."""
+    match = re.search(rf"(?m)^{name} = ([-+0-9.eE]+)\s*$", log)
+    if not match:
+        raise RuntimeError(f"ngspice printed no {name}")
+    return float(match[1])
+
+
+def cmfb_servo(ota, outp, outn, vcmo):
+    """Lines that drive Int1's SC CMFB node by its continuous-time equivalent for an operating point.
+
+    In steady state the sampled CMFB leaves ctl = vbref + (output common mode - VCMO), so a
+    transient that starts from this point with .ic on ctl needs no long reset to settle it.
+    """
+    return f"bctl ctl_s 0 v = v({ota}.vbref) + (v({outp}) + v({outn})) / 2 - v({vcmo})\nrctl ctl_s {ota}.ctl 1\n"

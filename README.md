@@ -30,55 +30,84 @@ with c1 = 1/2, c2 = 0.15 and b0 : a1 : a2 = 1 : 1.5 : 2.667. The chopped result 
 
 ## Results
 
-All figures come from the schematics (transistor level, kit models, junction areas and estimated
-wire loads), from the `signoff run signoff/ellipse_tally.toml` of `make test` in a clean clone on
-2026-12-22 (10 min 50 s on 8 cores), at the four corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -10 C,
-ss_hot 1.62 V 70 C, ff_hot 1.98 V 70 C). The worst corner is given. No block is drawn yet, so no
-figure comes from an extracted layout, and the model rows wait for the model.
+Int1 (et_int1_ota and et_int1_sc) is drawn, and every figure below that involves it comes from
+its extracted layout (capacitance only) with the other blocks as schematics (transistor level,
+kit models, junction areas and estimated wire loads). The figures come from one run of every
+bench of the models configuration, `signoff sim signoff/ellipse_tally.toml int1_ac int2_ac
+bias_start sw_ron conv reset_cm transfer chop comp ota_start trim -j 8` on 2026-12-23 (commit
+d719939), at the four corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -10 C, ss_hot
+1.62 V 70 C, ff_hot 1.98 V 70 C) and, where a row asks for it, 30 mismatch samples. The worst
+value is given. After that run int1_ac, conv and the chopper bench were shortened (an operating
+point that holds the SC CMFB node replaces most of the settling cycles). The shortened benches
+gave the same int1_ac figures and the same codes at tt, and the chopper figure in the table is
+from the shortened bench (`signoff sim ... chop transfer --corner ss_hot --samples 0`). CI runs
+every row again on each landing. The model and logic rows wait for the model and
+the sequencer and stand in `signoff/pending`.
 
 | row | limit | value | from |
 |---|---|---|---|
-| int1_gain | at least 80 dB | 85.8 dB (ff_hot); 96.4 dB at tt | schematic |
-| int1_gain_stretch (tt) | at least 90 dB | 96.4 dB | schematic |
-| int1_ugb | at least 12 MHz | 19.8 MHz (ss_cold) | schematic |
-| int1_pm | at least 60 deg | 90.3 deg (ss_cold) | schematic |
-| int1_cm1_pm | at least 45 deg | 96.9 deg (ss_cold) | schematic |
-| int1_cm2_pm | at least 45 deg | 129.4 deg (ff_hot) | schematic |
+| int1_gain | at least 80 dB | 85.9 dB (ff_hot); 96.4 dB at tt | extracted |
+| int1_gain_stretch (tt) | at least 90 dB | 96.4 dB | extracted |
+| int1_ugb | at least 12 MHz | 19.0 MHz (ss_cold) | extracted |
+| int1_pm | at least 60 deg | 88.2 deg (ss_cold) | extracted |
+| int1_cm1_pm | at least 45 deg | 96.7 deg (ff_hot) | extracted |
+| int1_cm2_pm | at least 45 deg | 129.1 deg (ff_hot) | extracted |
 | int2_pm | at least 60 deg | 75.8 deg (ff_hot) | schematic |
 | int2_cm_pm | at least 45 deg | 92.1 deg (ss_cold) | schematic |
 | bias_startup | at most 20 us | 0.0015 us (ss_cold) | schematic |
-| conv_tt (-0.5, 0, +0.7 FS) | at most 0.1% FS | 0.0992% FS (-0.5 and +0.7 FS), 0 at 0 FS | schematic |
-| conv_p07 | at most 0.1% FS | 0.0992% FS at every corner | schematic |
-| supply_current (tt) | at most 500 uA | 303 uA (237 uA at ss_cold, 410 uA at ff_hot, printed only) | schematic |
-| sw_ron (project row) | at most 10 kOhm | 7.3 kOhm (ss_cold) | schematic |
-| reset_cm (project row) | at most 50 mV | 11.8 mV (ss_cold) | schematic |
-| model_match, gain_trimmed, gain_pretrim, trim_low, trim_high, trim_step_max, trim_step_min, offset_chopped, offset_unchopped, noise, inl14, inl15_stretch | see the specification | not built yet | model |
+| conv_tt (-0.5, 0, +0.7 FS) | at most 0.1% FS | 0.0496% FS (-0.5 and +0.7 FS), 0 at 0 FS | extracted Int1 |
+| conv_p07 | at most 0.1% FS | 0.0496% FS at every corner | extracted Int1 |
+| supply_current (tt) | at most 500 uA | 303 uA (236 uA at ss_cold, 412 uA at ff_hot, printed only) | extracted Int1 |
+| trim_low | at most -0.775% | -0.803% (ff_hot, 30 samples) | extracted Int1 |
+| trim_high | at least +0.725% | +0.766% (ff_hot, 30 samples) | extracted Int1 |
+| trim_step_max | at most 0.06% | 0.0554% (ss_cold, 30 samples) | extracted Int1 |
+| trim_step_min | at least 0.04% | 0.0492% (ff_hot, 30 samples) | extracted Int1 |
+| int1_gain_error (project row) | at most 0.03% | 0.0065% (tt) | extracted Int1 |
+| int1_gain_error_samples (project row, ss_hot) | at most 0.03% | 0.0070% (30 samples) | extracted Int1 |
+| bias_dead_start (project row) | at most 20 us | 6.7 us (tt) | schematic |
+| ota_start (project row) | at most 20 us | 0.80 us (ss_cold) | extracted Int1 |
+| comp_errors (project row) | 0 | 0 at every corner | extracted Int1 |
+| comp_margin (project row) | at least 0 ns | 2.45 ns (ff_hot, window 3.06 ns) | extracted Int1 |
+| sw_ron (project row) | at most 10 kOhm | 7.3 kOhm (ss_cold) | extracted Int1 |
+| reset_cm (project row) | at most 50 mV | 19.3 mV (ss_cold) | extracted Int1 |
+| int1_offset (printed, ss_hot) | none | 0.30 to 4.5 mV unchopped over 30 samples | extracted Int1 |
+| chop_residual (printed, ss_hot) | none | 0.11 to 1.6 uV over 30 samples (0.8 uV nominal, shortened bench) | extracted Int1 |
+| model_match, gain_trimmed, gain_pretrim, offset_chopped, offset_unchopped, noise, inl14, inl15_stretch | see the specification | not built yet | model |
 | seq_bench, seq_bench_cases, seq_reset, seq_route, seq_setup_slow, seq_hold_slow, seq_setup_fast, seq_hold_fast | see the specification | not built yet | logic |
 
-The two conversion rows sit exactly two chopped half-steps (2 x 0.0496% FS) from the ideal
-modulator: the transistor codes are 1414 and -1414 at +0.7 FS where the ideal modulator gives 1412
-and -1412, a difference in the last two decisions, whose weights are 1 and 0. That is the
-quantisation floor the limit allows for, not an analog error.
+The two drawn cells pass their own analog configurations (signoff/et_int1_ota.toml and
+signoff/et_int1_sc.toml: DRC with the kit's KLayout deck and Magic, LVS, extraction), with a
+block-alone row each: the op-amp's gain on a 10 uA bench bias (96.4 dB at tt, 91.8 dB at ff_hot)
+and the trim array's effective unit (0.0521% at tt, 0.0534% at ss_cold, 0.0507% at ff_hot). A
+planted layout slip (trim units left off the bridge node) is caught by LVS.
 
-The op-amp benches take their bias from et_bias, whose current follows its resistor and so runs
-21% low at ss_cold and 34% high at ff_hot. At ff_hot Int1 then draws 312 uA (its budget is 250 uA)
-and its gain falls to 85.8 dB, under the 86 dB design target but above the 80 dB limit.
+The conversion rows sit one chopped half-step (0.0496% FS) from the ideal modulator. The
+charge-transfer bench reads the gain before trim 0.005% to 0.007% above unity, and the ideal
+chopped code of +0.7 FS moves from 1412 to 1414 already at +0.01% of gain, so the unchopped
+offset of about -0.1 mV tips one of the two halves. A gain error of +0.14% would be needed to
+miss the row. The earlier +0.05% gain error, from et_vcm's divider drawing 4.58 uA through the
+references' 50 Ohm, is gone with a divider of 0.38 uA.
+
+The op-amp benches take their bias from et_bias, whose constant-gm current follows its resistor
+and so runs 21% low at ss_cold and 34% high at ff_hot. At ff_hot Int1 then draws 314 uA (its
+budget is 250 uA) and its gain is 85.9 dB, under the 86 dB design target but above the 80 dB
+limit. The design notes give the reason the reference is kept.
 
 ## Cells
 
 | cell | kind | what it holds |
 |---|---|---|
 | et_bias | xschem | beta-multiplier reference with cascoded mirrors and a start-up leg; sinks IB1 = 10 uA and IB2 = 5 uA |
-| et_vcm | xschem | 18-unit res_high_po divider from REFP to REFN with MIM decoupling |
+| et_vcm | xschem | 18-unit res_high_po divider from REFP to REFN (0.38 uA) with MIM decoupling |
 | et_chop | xschem | input polarity swap, LVT transmission gates |
-| et_int1_ota | xschem | two-stage op-amp: LVT PMOS folded cascode, two-pair CT CMFB, common-source stage, SC CMFB, Miller compensation |
-| et_int1_sc | xschem | bottom-plate sampling, Cs 1 pF, Ci1 2 pF, DAC switches, reset, bridged 5-bit trim array |
+| et_int1_ota | xschem, drawn | two-stage op-amp: LVT PMOS folded cascode, two-pair CT CMFB, common-source stage, SC CMFB, Miller compensation; common-centroid input pair with dummies and guard ring (layout/et_int1_ota.tcl, 76 x 145 um) |
+| et_int1_sc | xschem, drawn | bottom-plate sampling, Cs 1 pF and Ci1 2 pF as 62.7 fF units in one common-centroid array, DAC switches, reset, bridged 5-bit trim array with its fixed 16 units interleaved with bit 4 (layout/et_int1_sc.tcl, 141 x 186 um) |
 | et_int2_ota | xschem | single-stage LVT PMOS folded cascode with degenerated CT CMFB |
 | et_int2_sc | xschem | Cs2 150 fF, Ci2 1 pF, switches, reset |
 | et_adder | xschem | passive adder, 60 : 90 : 160 fF, reset every cycle |
-| et_comp | xschem | PMOS-input StrongARM latch with a gated set-reset latch |
+| et_comp | xschem | PMOS-input StrongARM latch, buffered outputs, gated set-reset latch |
 | et_clkgen | xschem | non-overlapping phases from kit standard cells and RC delays, DAC gating |
-| et_int1, et_int2, et_adc | SPICE | the integrators and the macro, with estimated wire loads |
+| et_int1, et_int2, et_adc | SPICE | the integrators and the macro, with estimated wire loads (between the two drawn cells for et_int1) |
 
 Macro ports (et_adc): VDDA VDDD VSS INP INN REFP REFN CLK RST CHOP TRIM0 to TRIM4 D.
 
@@ -86,19 +115,25 @@ Macro ports (et_adc): VDDA VDDD VSS INP INN REFP REFN CLK RST CHOP TRIM0 to TRIM
 
 Two commands do the set-up and the run:
 
-    make          # netlists the schematics and runs one chopped OSR-64 conversion of -0.5, 0 and +0.7 FS at tt
+    make          # netlists the schematics, draws Int1 and runs one chopped OSR-64 conversion of -0.5, 0 and +0.7 FS at tt
     make test     # what CI runs: builds from source, runs signoff on every configuration in signoff/, runs pytest
 
-`make coefficients` checks the loop coefficients with the ideal model.
+`make` passes while model_match has no value, as long as every other row of the conversion bench
+was measured and met. `make layout` draws the two Int1 cells into build/layout, `make figures`
+draws the committed layout pictures in doc/figures again from them, `make coefficients` checks
+the loop coefficients with the ideal model, and `make crossings` runs each block's shortest bench
+at the crossings of the specification's ranges (outside CI).
 
-The project needs the SKY130 kit at `$PDK_ROOT`, ngspice, xschem, Python 3 with NumPy and pytest,
-and `signoff`, the sign-off command installed on the design machines. `signoff run
+The project needs the SKY130 kit at `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout
+(with its Python module in `$PYTHON_EXE` for the pictures), Python 3 with NumPy and pytest, and
+`signoff`, the sign-off command installed on the design machines. `signoff run
 signoff/ellipse_tally.toml` judges every row of the specification; only a run whose last line is
 SIGNOFF PASS is signed off. Rows not met yet, and parts not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints.
 
 ## Documents
 
-The folder doc holds the design review (each failing case found in the plan, its fix and the run
-that covers it), the design notes (design failures met, with cause and fix, and the recorded run
-times) and the check of the loop coefficients with the ideal model.
+The folder doc holds the design review (each failing case found in the plan and in the first
+circuit, its fix and the run that covers it), the design notes (design failures met, with cause
+and fix, and the recorded run times), the record of the crossings of the operating ranges, the
+check of the loop coefficients with the ideal model, and the layout pictures.
