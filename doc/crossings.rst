@@ -243,3 +243,12 @@ which tracks less well at low current in fast transistors. Each figure is inside
 ss_rclow_cold leaves the comparator the least time, 1.68 ns from its decision to the close of
 the LATCH window, and gives the switches' largest on-resistance, 7.3 kOhm, the same as ss_cold,
 because the passives do not enter it.
+
+A first comp run at the crossings, made while the comparator's latch was still unbuffered, failed
+at ff_lv_hot, ff_rchigh_hot and sf_lv_hot with 18 wrong readings of 24: the comparator decided
+against its previous decision whatever the sign of the 0.1 mV input (ss_rclow_cold passed, and
+the fs_lv_hot result was not kept). That is the memory of the last decision described in the
+design notes. The figures above are from the buffered comparator.
+
+These runs predate the drawn Int1 core: every crossing above ran on the schematics, and the
+crossings have not been run again on the extracted netlists.
