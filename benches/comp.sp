@@ -74,6 +74,8 @@ vrst rst 0 pwl(0 {vddd} 1.501u {vddd} 1.503u 0)
 
 * 0.1 mV must be resolved: the default reltol leaves about 0.2 mV of numerical imbalance
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
+* KLU solves this macro-sized matrix faster; the deck runs no .noise
+.options klu
 .tran 1n 7.1u
 .control
 set num_threads=1

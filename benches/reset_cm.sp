@@ -40,6 +40,8 @@ vt4 t4 0 {vddd}
 
 xadc vdda vddd 0 inp inn refp refn clk rst chop t0 t1 t2 t3 t4 d et_adc
 
+* KLU solves this macro-sized matrix faster; the deck runs no .noise
+.options klu
 .tran 5n 16.5u
 .control
 save v(xadc.vcmi) v(xadc.vcmo) v(xadc.xint1.sump) v(xadc.xint1.sumn) v(xadc.xint2.sump) v(xadc.xint2.sumn) v(xadc.v1p) v(xadc.v1n) v(xadc.v2p) v(xadc.v2n)

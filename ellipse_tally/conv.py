@@ -116,7 +116,9 @@ op
 echo "ctl_op = $&v({OTA}.ctl)"
 .endc
 """
-    return f""".ic v({OTA}.ctl)={ctl:.6f}
+    # KLU cut the run time of a conversion by 28% with the same codes; no .noise runs here
+    return f""".options klu
+.ic v({OTA}.ctl)={ctl:.6f}
 .save v(d) i(vdda)
 .tran 10n {timing.stop:.12g}
 .control

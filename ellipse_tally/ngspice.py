@@ -7,8 +7,9 @@ from pathlib import Path
 TROUBLE = re.compile(r"(?mi)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|no convergence|singular matrix).*$")
 
 
-def run(decks):
-    """Write and run {deck path: text} at once; {deck path: log}. Any failure raises."""
+def run(decks, trouble=TROUBLE):
+    """Write and run {deck path: text} at once; {deck path: log}. A log line that trouble matches,
+    or a non-zero exit, raises."""
     processes = {}
     for path, text in decks.items():
         path = Path(path)
@@ -20,9 +21,9 @@ def run(decks):
     for path, process in processes.items():
         log = process.communicate()[0]
         path.with_suffix(".log").write_text(log)
-        trouble = TROUBLE.findall(log)
-        if process.returncode != 0 or trouble:
-            raise RuntimeError(f"ngspice failed in {path} ({process.returncode}): {trouble[:2]}")
+        found = trouble.findall(log)
+        if process.returncode != 0 or found:
+            raise RuntimeError(f"ngspice failed in {path} ({process.returncode}): {found[:2]}")
         logs[path] = log
     return logs
 

@@ -194,6 +194,7 @@ def transient_deck(cells, schedule, timing, ctl, name="transfer"):
     return f"""* Int1 charge transfer, forced decisions
 {cells}{circuit(schedule, timing)}
 .ic v({CTL})={ctl:.6f}
+.options klu
 .save v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn)
 .tran 5n {stop:.12g}
 .control

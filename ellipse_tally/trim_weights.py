@@ -11,11 +11,12 @@ its value at zero trim, so the gain change of a code from code 16 is Q(16) / Q(c
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from . import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVEL = "spice/et_int1.spice"
@@ -205,17 +206,14 @@ def figures(changes):
     }
 
 
+# a failed measure or a failed operating point voids the static run too
+TROUBLE = re.compile(r"(?mi)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|singular matrix|"
+                     r"no convergence|failed).*$")
+
+
 def simulate(folder, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "trim.sp").write_text(text)
-    with open(folder / "trim.log", "w") as log:
-        code = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
-    text = (folder / "trim.log").read_text()
-    trouble = re.findall(r"(?mi)^.*(?:\berror\b|Timestep too small|simulation\(s\) aborted|singular matrix|"
-                         r"no convergence|failed).*$", text)
-    if code != 0 or trouble:
-        raise RuntimeError(f"ngspice failed ({code}): {trouble[:2]}")
-    return text
+    deck_path = folder / "trim.sp"
+    return ngspice.run({deck_path: text}, TROUBLE)[deck_path]
 
 
 def main():
