@@ -6,8 +6,9 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: all netlist layout figures conv test signoff pytest coefficients crossings clean
+.PHONY: all netlist layout figures conv test signoff pytest coefficients crossings clean $(RUNS)
 
 all: conv
 
@@ -27,12 +28,12 @@ build/layout/%.gds: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 $(@D)/$*.log; exit 1; }
 
-# signoff sim exits 1 while model_match has no value; the job still passes when every other row
-# of the bench was measured and met, and fails on any simulation that did not run
 # the committed layout pictures, drawn again from the GDS
 figures: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/render.py --width 700 build/layout/$$cell.gds doc/figures/$${cell}_layout.png || exit 1; done
 
+# signoff sim exits 1 while model_match has no value; the job still passes when every other row
+# of the bench was measured and met, and fails on any simulation that did not run
 conv: netlist layout
 	@signoff sim signoff/ellipse_tally.toml conv --corner tt --out build/conv || { \
 	  test -s build/conv/spec/table.md || exit 1; \
@@ -45,8 +46,14 @@ coefficients:
 
 test: netlist layout signoff pytest
 
+# the configurations run side by side, so that the drawn cells' own runs fill the cores that the
+# last runs of the main configuration leave; make prints each run's output whole as it ends, and
+# fails if any run fails
 signoff: netlist layout
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@$(MAKE) --no-print-directory -O -j $(words $(RUNS)) $(RUNS)
+
+$(RUNS): signoff-%:
+	@echo "== signoff run signoff/$*.toml"; signoff run signoff/$*.toml
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -76,7 +76,8 @@ vrst rst 0 pwl(0 {vddd} 1.501u {vddd} 1.503u 0)
 .options reltol=1e-6 vntol=1e-9 abstol=1e-15
 * KLU solves this macro-sized matrix faster; the deck runs no .noise
 .options klu
-.tran 1n 7.1u
+* with a step limit of 5 ns between the edges, tt gave the decisions and margin of a 1 ns limit
+.tran 1n 7.1u 0 5n
 .control
 set num_threads=1
 save v(latch) v(d) v(xcomp.outa) v(xcomp.outb)

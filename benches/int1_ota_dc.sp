@@ -71,8 +71,10 @@ rhold xs.ctl hold 1e8 noisy=0
 set num_threads=1
 
 * clocked transient
+* a step limit of 20 ns lets ngspice's error control take long steps between the clock edges; at tt
+* the gain and current agreed with those of a 2 ns limit to five digits, in 37% of the time
 save v(xt.ctl) i(vddat)
-tran 2n 40u
+tran 2n 40u 0 20n
 meas tran ctlhold avg v(xt.ctl) from=39.6u to=39.99u
 meas tran idd avg i(vddat) from=30u to=40u
 let idd_ua = abs(idd) * 1e6

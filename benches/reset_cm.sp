@@ -42,7 +42,8 @@ xadc vdda vddd 0 inp inn refp refn clk rst chop t0 t1 t2 t3 t4 d et_adc
 
 * KLU solves this macro-sized matrix faster; the deck runs no .noise
 .options klu
-.tran 5n 16.5u
+* with a step limit of 20 ns between the edges, tt gave the levels of a 5 ns limit to 0.02 mV
+.tran 5n 16.5u 0 20n
 .control
 save v(xadc.vcmi) v(xadc.vcmo) v(xadc.xint1.sump) v(xadc.xint1.sumn) v(xadc.xint2.sump) v(xadc.xint2.sumn) v(xadc.v1p) v(xadc.v1n) v(xadc.v2p) v(xadc.v2n)
 run

@@ -43,3 +43,15 @@ def cmfb_servo(ota, outp, outn, vcmo):
     transient that starts from this point with .ic on ctl needs no long reset to settle it.
     """
     return f"bctl ctl_s 0 v = v({ota}.vbref) + (v({outp}) + v({outn})) / 2 - v({vcmo})\nrctl ctl_s {ota}.ctl 1\n"
+
+
+def cmfb_release(ota, outp, outn, vcmo, at=10e-9):
+    """The same drive through a switch that opens at `at`, for a transient that starts in reset.
+
+    The transient's own operating point then holds the SC CMFB node where the sampled loop settles,
+    and no separate operating point (one more ngspice start) is needed.
+    """
+    return (f"bctl ctl_s 0 v = v({ota}.vbref) + (v({outp}) + v({outn})) / 2 - v({vcmo})\n"
+            f".model ctl_release sw vt=0.9 vh=0.05 ron=1 roff=1e13\n"
+            f"vctl_hold ctl_hold 0 pwl(0 1.8 {at:.12g} 1.8 {at + 2e-9:.12g} 0)\n"
+            f"sctl ctl_s {ota}.ctl ctl_hold 0 ctl_release\n")

@@ -176,52 +176,42 @@ xlun un 0 sky130_fd_pr__cap_mim_m3_1 W=5.3 L=5.3 MF=1 m=1
 """
 
 
-def operating_deck(cells, schedule, timing):
-    """Reset state, with the SC CMFB node driven by its continuous-time equivalent."""
-    return f"""* Int1 charge transfer, operating point of the reset state
-{cells}{circuit(schedule, timing)}
-{ngspice.cmfb_servo(OTA, "v1p", "v1n", "vcmo")}
-.control
-op
-echo "ctl_op = $&v({CTL})"
-.endc
-.end
-"""
-
-
-def transient_deck(cells, schedule, timing, ctl, name="transfer"):
+def transient_deck(cells, schedule, timing, name="transfer"):
+    """The forced decisions from the reset state; the SC CMFB node is held at its continuous-time
+    equivalent through the operating point and let go 10 ns into the first reset cycle."""
     stop = timing.rise(len(schedule))
     return f"""* Int1 charge transfer, forced decisions
 {cells}{circuit(schedule, timing)}
-.ic v({CTL})={ctl:.6f}
+{ngspice.cmfb_release(OTA, "v1p", "v1n", "vcmo")}
 .options klu
-.save v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn)
+.save v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn) v({CTL})
 .tran 5n {stop:.12g}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata {name}.dat v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn)
+wrdata {name}.dat v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn) v({CTL})
 .endc
 .end
 """
 
 
 def samples(path, schedule, timing):
-    """v1 and the summing nodes' difference at the end of every phase 2, and once before the first.
+    """v1 and the summing nodes' difference at the end of every phase 2, and once before the first,
+    with the SC CMFB node's level at the start.
 
     v1 is read where the integration has settled. Read in phase 1 it would also carry the bottom
     plates' coupling into the summing nodes, which the next phase 2 takes back.
     """
     data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] < 5:
+    if data.ndim != 2 or data.shape[1] < 6:
         raise RuntimeError(f"{path} holds no waveform")
     time = data[:, 0]
     instants = [timing.rise(n) - 0.02 * timing.period for n in range(len(schedule) + 1)]
     instants = [instant for instant in instants if instant <= time[-1]]
     v1 = np.interp(instants, time, data[:, 1] - data[:, 2])
     summing = np.interp(instants, time, data[:, 3] - data[:, 4])
-    return v1, summing[1:]
+    return v1, summing[1:], float(data[0, 5])
 
 
 @dataclass
@@ -323,15 +313,13 @@ def simulate(folder, cells, runs, timing):
     first sample is dropped and the rest line up with the joined schedule.
     """
     names = [f"transfer{index}" for index in range(len(runs))]
-    operating = [folder / f"operating{index}.sp" for index in range(len(runs))]
-    logs = ngspice.run({path: operating_deck(cells, schedule, timing) for path, schedule in zip(operating, runs)})
-    controls = [ngspice.value(logs[path], "ctl_op") for path in operating]
-    ngspice.run({folder / f"{name}.sp": transient_deck(cells, schedule, timing, ctl, name) for name, schedule, ctl in zip(names, runs, controls)})
-    v1_parts, summing_parts = [], []
+    ngspice.run({folder / f"{name}.sp": transient_deck(cells, schedule, timing, name) for name, schedule in zip(names, runs)})
+    v1_parts, summing_parts, controls = [], [], []
     for index, (name, schedule) in enumerate(zip(names, runs)):
         if not schedule.reset[0]:
             raise RuntimeError("a run must start in reset")
-        v1, summing = samples(folder / f"{name}.dat", schedule, timing)
+        v1, summing, control = samples(folder / f"{name}.dat", schedule, timing)
+        controls.append(control)
         if len(v1) < len(schedule) + 1:
             raise RuntimeError(f"the transient {name} stopped early")
         v1_parts.append(v1 if index == 0 else v1[1:])

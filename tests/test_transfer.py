@@ -92,8 +92,8 @@ def test_short_waveform_fails(tmp_path):
     schedule = Schedule.of(PLAIN)
     timing = Timing()
     time = np.linspace(0, timing.rise(3), 200)
-    np.savetxt(tmp_path / "transfer.dat", np.column_stack([time] + [np.zeros_like(time)] * 4), header="time a b c d", comments="")
-    v1, _ = transfer.samples(tmp_path / "transfer.dat", schedule, timing)
+    np.savetxt(tmp_path / "transfer.dat", np.column_stack([time] + [np.zeros_like(time)] * 5), header="time a b c d ctl", comments="")
+    v1, _, _ = transfer.samples(tmp_path / "transfer.dat", schedule, timing)
     assert len(v1) < len(schedule) + 1
     with pytest.raises(RuntimeError):
         transfer.fit_steps(v1, schedule)
