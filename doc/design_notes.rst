@@ -233,7 +233,11 @@ Resolution of the charge-transfer bench
    residual of 1.6 and 2.5 uV, so the bench keeps the configuration's 1e-4. The first step after
    each reset carries the release of the reset switches and is fitted on its own. The SC CMFB
    node starts from an operating point in which it is driven by its continuous-time equivalent,
-   so that the transient needs one reset cycle instead of twelve, which keeps a run near 40 s.
+   so that the transient needs one reset cycle instead of twelve. That operating point was first
+   a separate ngspice run whose result went into the transient by .ic; it is now the transient's
+   own, with the drive let go through a switch 10 ns into the first reset cycle, which saves one
+   ngspice start and one operating point a run. Alone at tt a run takes 35 s; in CI, beside up
+   to 15 other processes, 41 s at most (Run time).
 
 Output servo of the trim bench
    The static trim measurement holds Int1's outputs together with a DC servo. At unity gain the
@@ -253,6 +257,14 @@ Chopper states compared in one transient
    so the figure was the settling of the output common mode from the bench's operating point
    (9 mV over the first cycles) and not the chopper. The two states now run as two transients
    side by side from the same start, and the asymmetry at tt reads 0.3 uV.
+
+Chopper residual near the bench's numerical floor
+   When the SC CMFB drive moved into the transient's own operating point (above), the chopper
+   residual of two ss_hot samples moved from 0.22 and 0.26 uV to 0.05 and 0.66 uV, and in the
+   CI run of commit 18a7fbd the 30 samples read -1.5 to +2.2 uV with fit residuals up to 0.95 uV.
+   A change of the start that no physical asymmetry follows moves the figure by 0.4 uV, so the
+   bench resolves the chopper's asymmetry to about 1 uV. The row is printed only; the chopped
+   offset row (50 uV, model) is far above that floor.
 
 Hold resistor too large (int1_ac)
    Holding the SC CMFB control node through 1e12 Ohm lost to junction leakage, and the gain read
@@ -349,4 +361,95 @@ now resets for 3 cycles instead of 12 before each half, int1_ac settles for 20 c
 bench runs 5 cycles a state instead of 7. Alone, int1_ac then takes 3 min 47 s at tt, a sample of
 the chopper bench 59 s for two states and the charge-transfer bench at ss_hot together on two
 cores, and a conversion of +0.7 FS at tt 7 min 29 s for its two halves (14.8 core-minutes, with
-the two runs above beside it). The CI time of the landing is given in its closing record.
+the two runs above beside it).
+
+CI over 30 minutes
+   With those changes and KLU, the landing of commit 5096b38 still took 2040 s (34 min) in CI. Four
+   causes were found by timing single runs at tt, each alone with one ngspice thread:
+
+   - ngspice limits its step to the print step whenever that is under a fiftieth of the run, so
+     ``tran 2n 42u`` in int1_ac (and ``tran 2n 40u`` in int1_ota_dc, ``.tran 1n 7.1u`` in comp,
+     ``.tran 5n 16.5u`` in reset_cm, ``.tran 10n`` in conv) forced short steps through the settled
+     parts of every phase. With a fourth argument of 20 ns (5 ns for comp, 50 ns for conv) the
+     error control takes long steps there: int1_ac 4 min 7 s to 1 min 49 s with its figures to
+     four digits, int1_ota_dc 51 s to 18 s with the same gain, comp 3 min 33 s to 2 min 41 s and
+     reset_cm 91 s to 71 s with the same figures, conv 296 s to 280 s with the same codes and
+     supply current. The transfer and chopper benches keep their 5 ns: at 25 ns the transfer run
+     was 17% shorter but its offset moved by 0.9 uV, and the chopper residual is finer than that.
+   - Each charge-transfer and chopper transient had its own operating-point run first (5.8 s with
+     the ngspice start); the drive of the SC CMFB node now sits in the transient's own operating
+     point (Benches, Resolution of the charge-transfer bench): 52 s to 35 s a transfer run.
+   - In the trim deck, each of the 15 analyses solves its operating point again, and the direct
+     Newton iteration failed each time before gmin stepping solved it. ``.options noopiter`` goes
+     straight to gmin stepping: 12.5 s to 8.8 s a run, the transfers the same to 13 digits. KLU
+     gave 8% there and is not used.
+   - The three configurations ran one after another. ``make signoff`` now runs them side by side
+     (``make -O``, each run's output printed whole), so that the drawn cells' own runs (71 s and
+     13 s alone) fill cores that the main configuration's last runs leave.
+
+   Tried and not kept: Gear integration (conv 8 min 0 s against 7 min 14 s, transfer no faster)
+   and KLU in the trim deck. Looser tolerances were not tried: reltol = 1e-4 sets the
+   charge-transfer bench's resolution (above).
+
+The clean-clone CI run of commit 18a7fbd on 2026-12-23 (``.ci/run`` with an empty HOME) then took
+1108 s (18 min 28 s) and exited 0: SIGNOFF PASS for both drawn cells, SIGNOFF OPEN for the main
+configuration with every open item in signoff/pending, 57 pytest tests passed. The spec check of
+the main configuration took 1099 s of it. The table gives each bench's runs in that check and the
+sum of their wall times, read from the times of each run folder's command and log files. conv
+and the chopper bench run two ngspice processes a run, so up to 16 processes shared the eight
+cores, and a run took longer than it does alone: conv of +0.7 FS at tt 10 min 1 s against 4 min
+56 s, a chopper sample 51 s at most against 27 s for two samples on four cores, a transfer run
+41 s at most against 35 s. Alone, every per-sample run is within 40 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Processes a run
+     - Sum of wall times
+     - Longest run
+   * - conv
+     - 6
+     - 2 (after one operating point)
+     - 57.3 min
+     - 10 min 17 s
+   * - trim (30 samples at 4 corners)
+     - 120
+     - 1
+     - 22.3 min
+     - 19 s
+   * - chop (30 samples at ss_hot)
+     - 30
+     - 2
+     - 20.3 min
+     - 51 s
+   * - transfer (4 corners, 30 samples at ss_hot)
+     - 34
+     - 1
+     - 19.4 min
+     - 41 s
+   * - comp
+     - 4
+     - 1
+     - 9.0 min
+     - 2 min 23 s
+   * - int1_ac
+     - 4
+     - 1
+     - 8.9 min
+     - 2 min 28 s
+   * - reset_cm
+     - 4
+     - 1
+     - 6.2 min
+     - 1 min 44 s
+   * - ota_start, bias_start, int2_ac, sw_ron
+     - 16
+     - 1
+     - 1.0 min
+     - 7 s
+
+That is 144 min of run time, about 220 process-minutes with the second processes of conv and
+chop, in 18.3 minutes on eight cores. The 11.5 minutes left under CI's 30 are for the model's
+benches, the sequencer's bench and its flow.

@@ -128,7 +128,8 @@ covering part is not built yet, the row says so, and the part stands in ``signof
      - The divider is 18 units of 140 kOhm (0.38 uA at tt). A charge-transfer bench of Int1
        (transfer: et_bias, et_vcm, et_chop, et_clkgen and et_int1 with forced decisions at +0.7,
        0 and -0.7 FS) fits the input's and the DAC's charge separately and reads the gain before
-       trim against REFP - REFN at the sources, with a fit residual of about 2 uV on 0.45 V steps.
+       trim against REFP - REFN at the sources, with a fit residual of 2.6 to 6.8 uV on 0.45 V
+       steps (clean-clone CI run of commit 18a7fbd).
        The same bench gives the offset, the op-amp's offset and the charge injection.
      - int1_gain_error (project row, at most 0.03%, every corner) and int1_gain_error_samples
        (30 samples at ss_hot); conv_tt and conv_p07.

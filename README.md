@@ -32,17 +32,13 @@ with c1 = 1/2, c2 = 0.15 and b0 : a1 : a2 = 1 : 1.5 : 2.667. The chopped result 
 
 Int1 (et_int1_ota and et_int1_sc) is drawn, and every figure below that involves it comes from
 its extracted layout (capacitance only) with the other blocks as schematics (transistor level,
-kit models, junction areas and estimated wire loads). The figures come from one run of every
-bench of the models configuration, `signoff sim signoff/ellipse_tally.toml int1_ac int2_ac
-bias_start sw_ron conv reset_cm transfer chop comp ota_start trim -j 8` on 2026-12-23 (commit
-d719939), at the four corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -10 C, ss_hot
-1.62 V 70 C, ff_hot 1.98 V 70 C) and, where a row asks for it, 30 mismatch samples. The worst
-value is given. After that run int1_ac, conv and the chopper bench were shortened (an operating
-point that holds the SC CMFB node replaces most of the settling cycles). The shortened benches
-gave the same int1_ac figures and the same codes at tt, and the chopper figure in the table is
-from the shortened bench (`signoff sim ... chop transfer --corner ss_hot --samples 0`). CI runs
-every row again on each landing. The model and logic rows wait for the model and
-the sequencer and stand in `signoff/pending`.
+kit models, junction areas and estimated wire loads). The figures come from the `signoff run`
+of every configuration in `.ci/run` on a clean clone of commit 18a7fbd on 2026-12-23 (the
+spec table that it leaves in build/signoff/ellipse_tally/spec/table.md), at the four corners of
+the specification (tt 1.8 V 27 C, ss_cold 1.62 V -10 C, ss_hot 1.62 V 70 C, ff_hot 1.98 V 70 C)
+and, where a row asks for it, 30 mismatch samples. The worst value is given. CI runs every row
+again on each landing. The model and logic rows wait for the model and the sequencer and stand
+in `signoff/pending`.
 
 | row | limit | value | from |
 |---|---|---|---|
@@ -62,8 +58,8 @@ the sequencer and stand in `signoff/pending`.
 | trim_high | at least +0.725% | +0.766% (ff_hot, 30 samples) | extracted Int1 |
 | trim_step_max | at most 0.06% | 0.0554% (ss_cold, 30 samples) | extracted Int1 |
 | trim_step_min | at least 0.04% | 0.0492% (ff_hot, 30 samples) | extracted Int1 |
-| int1_gain_error (project row) | at most 0.03% | 0.0065% (tt) | extracted Int1 |
-| int1_gain_error_samples (project row, ss_hot) | at most 0.03% | 0.0070% (30 samples) | extracted Int1 |
+| int1_gain_error (project row) | at most 0.03% | 0.0067% (ff_hot) | extracted Int1 |
+| int1_gain_error_samples (project row, ss_hot) | at most 0.03% | 0.0073% (30 samples) | extracted Int1 |
 | bias_dead_start (project row) | at most 20 us | 6.7 us (tt) | schematic |
 | ota_start (project row) | at most 20 us | 0.80 us (ss_cold) | extracted Int1 |
 | comp_errors (project row) | 0 | 0 at every corner | extracted Int1 |
@@ -71,7 +67,7 @@ the sequencer and stand in `signoff/pending`.
 | sw_ron (project row) | at most 10 kOhm | 7.3 kOhm (ss_cold) | extracted Int1 |
 | reset_cm (project row) | at most 50 mV | 19.3 mV (ss_cold) | extracted Int1 |
 | int1_offset (printed, ss_hot) | none | 0.30 to 4.5 mV unchopped over 30 samples | extracted Int1 |
-| chop_residual (printed, ss_hot) | none | 0.11 to 1.6 uV over 30 samples (0.8 uV nominal, shortened bench) | extracted Int1 |
+| chop_residual (printed, ss_hot) | none | 0.025 to 2.2 uV over 30 samples, near the bench's numerical floor of about 1 uV | extracted Int1 |
 | model_match, gain_trimmed, gain_pretrim, offset_chopped, offset_unchopped, noise, inl14, inl15_stretch | see the specification | not built yet | model |
 | seq_bench, seq_bench_cases, seq_reset, seq_route, seq_setup_slow, seq_hold_slow, seq_setup_fast, seq_hold_fast | see the specification | not built yet | logic |
 
@@ -82,7 +78,7 @@ and the trim array's effective unit (0.0521% at tt, 0.0534% at ss_cold, 0.0507% 
 planted layout slip (trim units left off the bridge node) is caught by LVS.
 
 The conversion rows sit one chopped half-step (0.0496% FS) from the ideal modulator. The
-charge-transfer bench reads the gain before trim 0.005% to 0.007% above unity, and the ideal
+charge-transfer bench reads the gain before trim 0.004% to 0.007% above unity, and the ideal
 chopped code of +0.7 FS moves from 1412 to 1414 already at +0.01% of gain, so the unchopped
 offset of about -0.1 mV tips one of the two halves. A gain error of +0.14% would be needed to
 miss the row. The earlier +0.05% gain error, from et_vcm's divider drawing 4.58 uA through the
