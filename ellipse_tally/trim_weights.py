@@ -212,8 +212,7 @@ def figures(changes):
 
 
 # a failed measure or a failed operating point voids the static run too
-TROUBLE = re.compile(r"(?mi)^.*(?:\berror\b|timestep too small|simulation\(s\) aborted|singular matrix|"
-                     r"no convergence|failed).*$")
+TROUBLE = ngspice.trouble("failed")
 
 
 def simulate(folder, text):
