@@ -451,5 +451,7 @@ cores, and a run took longer than it does alone: conv of +0.7 FS at tt 10 min 1 
      - 7 s
 
 That is 144 min of run time, about 220 process-minutes with the second processes of conv and
-chop, in 18.3 minutes on eight cores. The 11.5 minutes left under CI's 30 are for the model's
-benches, the sequencer's bench and its flow.
+chop, in 18.3 minutes on eight cores. Two later clean-clone CI runs of the same benches, with
+the same spec table to the digit, took 1336 s (commit a8d1468, documents only) and 1019 s (commit
+20735e4, the ngspice runner tidied), so the same work varies by about 30% on this machine. The 8
+to 13 minutes left under CI's 30 are for the model's benches, the sequencer's bench and its flow.

@@ -89,6 +89,12 @@ and so runs 21% low at ss_cold and 34% high at ff_hot. At ff_hot Int1 then draws
 budget is 250 uA) and its gain is 85.9 dB, under the 86 dB design target but above the 80 dB
 limit. The design notes give the reason the reference is kept.
 
+The figures of the last four paragraphs come from the same CI run (the two cells' own
+configurations, and int1_ac, transfer and conv of the main one), except two: the 4.58 uA, an
+operating point of et_vcm alone at tt before its divider was changed, and the bias current's
+spread over the corners (7.9 uA on IB1 at ss_cold and 13.4 uA at ff_hot against 10 uA), from the
+entry "Bias current across corners" of the design notes.
+
 ## Cells
 
 | cell | kind | what it holds |
