@@ -32,14 +32,9 @@ build/layout/%.gds: layout/%.tcl
 figures: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/render.py --width 700 build/layout/$$cell.gds doc/figures/$${cell}_layout.png || exit 1; done
 
-# signoff sim exits 1 while model_match has no value; the job still passes when every other row
-# of the bench was measured and met, and fails on any simulation that did not run
+# the three conversions at tt, with et_seq in the loop and the model beside each
 conv: netlist layout
-	@signoff sim signoff/ellipse_tally.toml conv --corner tt --out build/conv || { \
-	  test -s build/conv/spec/table.md || exit 1; \
-	  open=$$(grep '^| ' build/conv/spec/table.md | grep -v '^| Row \|met on the\|^| Model against transistors'); \
-	  test -z "$$open" || { echo "$$open"; exit 1; }; \
-	  echo "conv: every conversion ran and met its row; model_match waits for the model (signoff/pending)"; }
+	signoff sim signoff/ellipse_tally.toml conv --corner tt --out build/conv
 
 coefficients:
 	$(PYTHON) -m ellipse_tally.coefficients

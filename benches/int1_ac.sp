@@ -170,6 +170,9 @@ let pm_deg = 180 + phu
 set gain_db = "$&gain_db"
 set ugb_mhz = "$&ugb_mhz"
 set pm_deg = "$&pm_deg"
+set wr_singlescale
+set wr_vecnames
+wrdata open_loop.txt adb aph
 alter @vdm[acmag] = 0
 
 * output common-mode loop, from the output impedance with and without it

@@ -455,3 +455,53 @@ chop, in 18.3 minutes on eight cores. Two later clean-clone CI runs of the same 
 the same spec table to the digit, took 1336 s (commit a8d1468, documents only) and 1019 s (commit
 20735e4, the ngspice runner tidied), so the same work varies by about 30% on this machine. The 8
 to 13 minutes left under CI's 30 are for the model's benches, the sequencer's bench and its flow.
+
+Model, trim procedure and sequencer
+-----------------------------------
+
+A chopped pair with the sequencer in one transient
+   With et_seq in the conversion through d_cosim, the power-up reset, the first half, the reset
+   with the chop swap and the second half run as the product runs them, in one transient of
+   147 clock cycles. ``time signoff sim signoff/ellipse_tally.toml conv --corner tt --at
+   vin_fs=0.7`` took 12 min 39 s of wall time (13.5 core-minutes with the model's benches beside
+   it) on 2026-12-23, over the 8 minutes that a conversion was budgeted, while three other
+   simulations shared the machine. The two halves side by side would need et_seq to start its
+   second half without the first, which the logic can't do as the product runs it, or RST and
+   CHOP from testbench sources, which drops the check that the sequencer and the Python
+   decimation agree on the D trace. The conversion therefore stays one transient, with the
+   bench's time-out raised to 45 minutes. ss_cold, whose halves took about twice as long as tt's
+   in CI, is expected near 25 minutes and sets the length of CI.
+
+Gain before trim, static against charge transfer
+   The trim bench takes each sample's gain before trim from a static measurement (the input's
+   charge against the DAC's, with the switches held), because 120 charge-transfer runs do not fit
+   in CI. At tt it reads +0.0176% (of which +0.0043% is the references' DC drop at the pins),
+   while the charge-transfer bench gives +0.0064% for the same circuit (signoff sim of the trim
+   and transfer benches at tt, 2026-12-23). The cause of the 0.011% difference was not found; the
+   capacitor-and-trim part alone exceeds its 0.01% budget line. The trim rows carry the larger,
+   static figure, and every die then stays at code 16 with about 0.02% of gain error.
+
+Trim inputs spread over 2 mV
+   With the two inputs each spread over +-1 mV, the trim procedure's fit erred by 0.0016% rms and
+   0.0031% at worst over 219 synthetic parts of the model (gain up to +-0.9%, offset up to
+   1.5 mV), beyond the 0.003% budget. Over +-2 mV with 21 chopped OSR-256 conversions a side it
+   is 0.0009% rms and 0.0021% at worst. The ideal converter's own gain at OSR 256 (+0.0040%) is
+   measured with the same fit over +-20 mV, since its quantisation at the two trim inputs alone
+   biased every part by up to 0.0015%.
+
+A mismatch sample is a die only within one deck
+   ngspice draws the mismatch of each device in the order of the deck's instances, so one more
+   transistor in the comparator deck moved sample 2's offset from 3.24 mV to 0.64 mV. The
+   charge-transfer and chopper transients of the offset bench share their instances, so the
+   offset model's parameters come from one die. The trim bench's sample k, and the block benches'
+   sample k, are other dies than the offset bench's.
+
+Model fault aimed at the chopped offset
+   The noise estimate is 9.2 uVrms at tt against 40 (signoff sim of noise at tt): kT/C 6.6,
+   Int1 white 4.5, Int1 flicker 4.6, Int2 0.45. Int1's input pair with a quarter of its fingers
+   raised the flicker coefficient 2.3 times (.noise of the extracted op-amp with the pair's
+   fingers narrowed), about 10.8 uVrms in all. The INL of the model is 1.22 LSB at tt and moves
+   only below 40 dB of Int1 gain or with a reference impedance above about 500 Ohm. No slip a
+   designer could make moves those rows past their limits, so the model's planted fault is a
+   chopper slip aimed at offset_chopped (30 runs): the PMOS body of one chopper gate on VSS.
+   Applied by hand to a sample at ss_hot it gave 71 mV of chopped offset.

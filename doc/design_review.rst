@@ -6,6 +6,8 @@ that review, the fix taken and the test or run that covers it. Rows S1 onward co
 reading of the plan, rows C1 to C5 from a review of the first circuit, and rows W1 to W5 from a
 review of the work orders for the corners, the layout, the model and the sequencer. Where the
 covering part is not built yet, the row says so, and the part stands in ``signoff/pending``.
+The model rows run on the model of ``ellipse_tally.model`` with its parameters from the transistor
+benches of the same corner and sample (``ellipse_tally.parameters``).
 
 .. list-table::
    :header-rows: 1
@@ -23,24 +25,26 @@ covering part is not built yet, the row says so, and the part stands in ``signof
      - t = (16 - code) s. The Int1 cell holds 16 fixed units in phase with the DAC and the code's
        binary units in anti-phase, behind a bridge capacitor (et_int1_sc).
      - ``tests/test_modulator.py`` checks that a trim t scales the loop reference by (1 + t);
-       ``tests/test_caps.py`` checks t = (16 - code) s from the netlist. The trim rows
-       (trim_low, trim_high, trim_step_*) need the model and are pending.
+       ``tests/test_caps.py`` checks t = (16 - code) s from the netlist; ``tests/test_model.py``
+       checks the gain of codes 0 and 31. The trim rows trim_low, trim_high and trim_step_* at
+       4 corners and 30 samples.
    * - R2
      - A parasitic on the bridge node lowers the effective unit, and with s below 0.0488% the end
        codes miss the span.
      - serious
      - s = 0.052% by design: 9.2 fF units behind a 25.9 fF bridge give 0.0521% from the schematic
        (``make coefficients``). The bridge is to be sized again from the extracted bridge node.
-     - The trim rows and a trim-array bench on the extracted et_int1_sc, both pending with the
-       drawn core and the model.
+     - The trim rows on the extracted et_int1_sc (trim bench, 4 corners and 30 samples).
    * - R3
      - A two-point chopped trim fit at OSR 64 errs by up to 0.18%, and the ideal converter's gain
        itself moves with the OSR.
      - serious
      - The trim works at OSR 256 on the analog gain, that is the result with Int2's residue
        v2[N] / (c1 c2 N (N - 1) / 2) added back (``ellipse_tally.modulator.analog_gain_residue``).
-     - ``tests/test_modulator.py`` checks that the residue restores the input exactly. The rows
-       gain_trimmed and gain_pretrim and the trim procedure are pending.
+     - ``tests/test_modulator.py`` and ``tests/test_model.py`` check that the residue restores the
+       input exactly; ``tests/test_trim.py`` holds the fit within 0.003% on model parts and checks
+       the end codes, a gain out of span and bad code files; the trim bench's gain_trimmed and
+       gain_pretrim at 4 corners and 30 samples.
    * - R4
      - Counting the decision held over from reset, or releasing RST in phase 2, moves +0.7 FS by
        2.1% FS at OSR 64.
@@ -49,7 +53,10 @@ covering part is not built yet, the row says so, and the part stands in ``signof
        on the CLK rise of cycle n + 1, and CHOP changes only while RST is high. The conv bench
        drives RST and CHOP with exactly that timing (``ellipse_tally.conv.Timing``), checked by
        ``tests/test_conv.py``.
-     - conv_tt and conv_p07. The sequencer in the loop (d_cosim) is pending.
+     - conv_tt, conv_p07 and conv_seq: et_seq drives RST and CHOP in the conversion through
+       d_cosim, conv reads the decisions from the RST waveform alone and holds S's difference from
+       the Python decimation to 0; ``tests/test_conv.py``; the seq_bench case from a recorded D
+       trace and the planted fault that counts the held-over decision (seq_bench).
    * - R5
      - With its phases frozen for .op, the SC CMFB control node of Int1 sees only capacitors, so
        the AC figures would be taken at an arbitrary bias.
@@ -79,35 +86,42 @@ covering part is not built yet, the row says so, and the part stands in ``signof
      - minor
      - c2 = 0.15 and a2 = 2.667 halve the v2 swing; the usable input range is +-0.9 FS.
      - ``make coefficients``: largest v2 of 0.336 V over +-0.9 FS with the schematic's
-       capacitors; conv. The inl sweep is pending.
+       capacitors; conv; the inl sweep to +-0.9 FS at 4 corners.
    * - R9
      - Quantisation alone took most of the 2 LSB INL budget at 14 bits.
      - minor
      - Quantisation is budgeted at 1.05 LSB; the ideal model gives 0.72 LSB at OSR 256 over
        +-0.9 FS (``make coefficients``).
-     - inl14, pending with the model.
+     - inl14 and inl15_stretch at 4 corners (inl); the model's INL of the ideal loop is 1.18 LSB
+       against the line through the ends, checked in ``tests/test_model.py``.
    * - R10
      - A chopped offset read from OSR-64 codes is either 0 or at least 446 uV.
      - minor
      - Offset figures come from the model's unquantised transfer.
-     - offset_chopped and offset_unchopped, pending with the model.
+     - offset_chopped and offset_unchopped, 30 samples at ss_hot (offset); the planted chopper
+       slip caught by offset_chopped.
    * - R11
      - OSR_SEL changing mid-conversion wraps the counter, and a second START is undefined.
      - minor
      - et_seq latches OSR_SEL at START and ignores START while busy.
-     - seq_bench cases, pending with the sequencer.
+     - seq_bench cases: an OSR change during a conversion and START while busy.
    * - R12
      - Reference current falls with input, a cubic gain term through the bench's reference
        impedance.
      - minor
      - Benches feed REFP and REFN through 50 Ohm.
-     - conv, reset_cm; the INL row (pending) carries the term.
+     - conv, reset_cm; the model carries the term (``ellipse_tally.model.reference_drop``, with a
+       known answer in ``tests/test_model.py``) into inl14.
    * - R13
      - Six conversions of 10 to 20 minutes each leave no margin in CI.
      - minor
      - One conversion at tt is timed and recorded in the design notes, section "Run time": 7 min
-       45 s as one transient, so the two halves now run as two transients side by side.
-     - The recorded run time: 4 min 33 s for a conversion at tt.
+       45 s as one transient, so the two halves first ran as two transients side by side. With
+       et_seq in the loop the chopped pair is one transient again (12 min 39 s at tt), as the
+       design notes' entry "A chopped pair with the sequencer in one transient" records; the
+       model's fault is aimed at the offset row (30 runs), since no slip moves noise or INL past
+       its limit.
+     - The recorded run times, and the CI run's length in the closing record of each landing.
    * - S1
      - Reset shorted each Ci while the CMFB held the outputs at 0.9 V, so the summing nodes
        started near 0.9 V and the first integrations settled through weak NMOS switches, leaving
@@ -186,9 +200,10 @@ covering part is not built yet, the row says so, and the part stands in ``signof
      - With et_seq only driving RST and CHOP, a sequencer that counts the held-over D would pass
        both its own bench and conv.
      - serious
-     - conv will read S through d_cosim and hold its difference from the Python decimation of the
-       same D trace to 0; seq_bench gets a case from a D trace recorded in a transistor run.
-     - Pending with the sequencer.
+     - conv reads S through d_cosim and holds its difference from the Python decimation of the
+       same D trace to 0; seq_bench has a case from a D trace recorded in a transistor run.
+     - conv_seq at every corner; seq_bench with tests/cases/conv_tt_p07_osr64.txt; the planted
+       fault tests/faults/seq_heldover_counted.patch.
    * - W4
      - A crossing case kept as a corner of the main configuration would make every locked row run
        there.

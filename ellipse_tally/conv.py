@@ -1,7 +1,12 @@
-"""Chopped OSR-64 conversion of the whole circuit, against the ideal modulator.
+"""Chopped OSR-64 conversion of the whole circuit with et_seq in the loop, against the ideal
+modulator and against the model.
 
-The coefficients of the ideal modulator come from the schematic netlists in build/netlist, never
-from the simulated netlist, whose drawn cells are extracted and renumbered.
+et_seq runs in the transient through d_cosim and drives RST and CHOP as the product does: its
+power-up reset, the first half, the reset with the chop swap, the second half. The decisions are
+read from D on the CLK rises that follow each fall of RST, decimated here and compared with the
+S that et_seq reports. The coefficients of the ideal modulator and of the model come from the
+schematic netlists in build/netlist, never from the simulated netlist, whose drawn cells are
+extracted and renumbered.
 """
 
 import os
@@ -11,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import caps, ngspice
+from . import cosim, model, ngspice, parameters
 from .decimate import chopped, coi2, estimate
 from .modulator import chopped_result
 
@@ -20,65 +25,57 @@ REFP, REFN = 1.35, 0.45
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/et_int1.spice", "spice/et_int2.spice", "spice/et_adc.spice"]
 OTA = "xadc.xint1.xota"
+SEQUENCER_NODES = {"clk": "clk", "por_n": "por_n", "start": "start", "osr_sel": "osr_sel", "d": "d", "rst": "rst",
+                   "chop": "chop", "busy": "busy", "done": "done"}
 
 
 @dataclass(frozen=True)
 class Timing:
-    """One half of a chopped result: power-up reset, then N counted decisions.
-
-    The two halves run as two transients side by side, so that a conversion stays within the
-    run-time budget. CHOP changes only while RST is high.
-    """
+    """The testbench's clock, power-on and START; everything after START is et_seq's."""
 
     count: int = 64
     period: float = 1e-6
     first_rise: float = 0.5e-6
-    power_up_cycles: int = 3
     edge: float = 2e-9
+    power_on: float = 0.2e-6
+    start_cycle: int = 12
 
     def rise(self, cycle):
         return self.first_rise + cycle * self.period
 
     @property
-    def start(self):
-        """The cycle whose CLK rise ends the reset and starts phase 1 of decision 0.
-
-        The transient starts from an operating point that holds Int1's SC CMFB node where the
-        sampled loop settles, so three cycles of reset serve here as between the two halves.
-        The product's first reset after power-up lasts twelve cycles.
-        """
-        return self.power_up_cycles
-
-    @property
-    def reset_end(self):
-        return self.rise(self.start) + 1e-9
-
-    @property
-    def chop_flip(self):
-        return self.rise(self.start // 2) + 200e-9
-
-    def samples(self):
-        """Decision n is taken as phase 1 of cycle n ends and read on the CLK rise of cycle n + 1."""
-        return np.array([self.rise(self.start + n + 1) for n in range(self.count)]) + 100e-9
+    def start_window(self):
+        """START is high across the CLK rise of start_cycle, the first after the 12-cycle power-up reset."""
+        return self.rise(self.start_cycle) - 0.49 * self.period, self.rise(self.start_cycle) + 0.3 * self.period
 
     @property
     def stop(self):
-        return self.samples()[-1] + 50e-9
+        """Room for two 3-cycle resets and two halves after START, and DONE.
+
+        A sequencer slower than this gives no DONE by the end, which fails the run.
+        """
+        return self.rise(self.start_cycle + 2 * (3 + self.count)) + 0.4 * self.period
+
+    @property
+    def probe(self):
+        return self.stop - 20e-9
 
 
 def pwl(points):
     return "pwl(" + " ".join(f"{time:.12g} {value}" for time, value in points) + ")"
 
 
-def deck(timing, vin_fs, header, netlist, swapped, code=16, ctl=None):
-    """The transient of one half, or with ctl None the operating point that gives ctl."""
+def deck(timing, vin_fs, header, netlist, program, code=16):
     edge, high = timing.edge, "{vddd}"
-    reset = [(0, high), (timing.reset_end, high), (timing.reset_end + edge, 0)]
-    chop = [(0, 0), (timing.chop_flip, 0), (timing.chop_flip + edge, high if swapped else 0)]
+    power = [(0, 0), (timing.power_on, 0), (timing.power_on + edge, high)]
+    start_on, start_off = timing.start_window
+    start = [(0, 0), (start_on, 0), (start_on + edge, high), (start_off, high), (start_off + edge, 0)]
     differential = vin_fs * FULL_SCALE
     trim = "\n".join(f"vtrim{bit} trim{bit} 0 {high if code >> bit & 1 else 0}" for bit in range(5))
     levels = "\n".join(f'.include "{ROOT / level}"' for level in LEVELS)
-    return f"""* {'swapped' if swapped else 'plain'} half of a chopped conversion, vin = {vin_fs} FS
+    outputs = " ".join(f"v({node})" for node in ("d", "rst", "chop"))
+    probes = cosim.probes(timing.probe, SEQUENCER_NODES)
+    return f"""* chopped conversion with et_seq in the loop, vin = {vin_fs} FS
 .include "{header}"
 .include "{netlist}"
 {levels}
@@ -97,50 +94,39 @@ rinp inp_s inp 5k
 vinn inn_s 0 {0.9 - differential / 2:.9f}
 rinn inn_s inn 5k
 
-* clock, reset and chop
+* clock, power-on, START and OSR 64
 vclk clk_s 0 pulse(0 {high} {timing.first_rise - edge / 2:.12g} {edge} {edge} {timing.period / 2 - edge:.12g} {timing.period})
 rclk clk_s clk 50
-vrst rst 0 {pwl(reset)}
-vchop chop 0 {pwl(chop)}
+vpor por_n 0 {pwl(power)}
+vstart start 0 {pwl(start)}
+vosr osr_sel 0 0
 {trim}
 
 xadc vdda vddd 0 inp inn refp refn clk rst chop trim0 trim1 trim2 trim3 trim4 d et_adc
-{analysis(timing, ctl)}.end
-"""
 
-
-def analysis(timing, ctl):
-    if ctl is None:
-        return f"""{ngspice.cmfb_servo(OTA, "xadc.v1p", "xadc.v1n", "xadc.vcmo")}.control
-op
-echo "ctl_op = $&v({OTA}.ctl)"
-.endc
-"""
-    # KLU cut the run time of a conversion by 28% with the same codes; no .noise runs here. A step
-    # limit of 50 ns in place of 10 ns between the edges gave the same codes in 6% less time
-    return f""".options klu
-.ic v({OTA}.ctl)={ctl:.6f}
-.save v(d) i(vdda)
+{cosim.lines(program, SEQUENCER_NODES)}
+* the SC CMFB node is held at its continuous-time equivalent through the operating point and let
+* go inside the power-up reset
+{ngspice.cmfb_release(OTA, "xadc.v1p", "xadc.v1n", "xadc.vcmo")}
+* KLU cut the run time of a conversion by 28% with the same codes; no .noise runs here
+.options klu
+.save {outputs} i(vdda) {' '.join(f'v({node})' for node in cosim.OUTPUTS)}
 .tran 10n {timing.stop:.12g} 0 50n
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata conv.dat v(d) i(vdda)
-.endc
+wrdata conv.dat {outputs} i(vdda)
+{probes}.endc
+.end
 """
 
 
-def simulate(folders, texts):
-    """Both halves at once, one ngspice process each."""
-    ngspice.run({folder / "conv.sp": text for folder, text in zip(folders, texts)})
-    results = []
-    for folder in folders:
-        data = np.loadtxt(folder / "conv.dat", skiprows=1)
-        if data.ndim != 2 or data.shape[1] < 3:
-            raise RuntimeError(f"{folder.name}/conv.dat holds no waveform")
-        results.append(data)
-    return results
+def crossings(time, level, threshold, falling):
+    """Times at which level crosses threshold, falling or rising, by interpolation."""
+    above = level > threshold
+    index = np.nonzero(above[:-1] & ~above[1:] if falling else ~above[:-1] & above[1:])[0]
+    return time[index] + (threshold - level[index]) * (time[index + 1] - time[index]) / (level[index + 1] - level[index])
 
 
 def decisions(time, level, instants, threshold):
@@ -150,43 +136,89 @@ def decisions(time, level, instants, threshold):
     return np.where(values > threshold, 1, -1)
 
 
+def halves(data, timing, threshold):
+    """The decisions of each half as the architecture defines them, from the waveforms alone.
+
+    Each fall of RST comes just after the CLK rise that starts phase 1 of decision 0, and decision
+    n is read on the CLK rise of cycle n + 1. CHOP must be low in the first half, high in the
+    second, and move only while RST is high.
+    """
+    time, d, rst, chop = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    falls = crossings(time, rst, threshold, falling=True)
+    if len(falls) != 2:
+        raise RuntimeError(f"RST fell {len(falls)} times, not twice")
+    rst_rises = crossings(time, rst, threshold, falling=False)
+    moves = np.concatenate([crossings(time, chop, threshold, True), crossings(time, chop, threshold, False)])
+    for move in moves:
+        if np.interp(move, time, rst) < threshold:
+            raise RuntimeError(f"CHOP moved at {move * 1e6:.3f} us while RST was low")
+
+    result = []
+    for number, fall in enumerate(falls):
+        cycle = int(round((fall - timing.first_rise) / timing.period))
+        if not 0 < fall - timing.rise(cycle) < 0.1 * timing.period:
+            raise RuntimeError(f"RST fell at {fall * 1e6:.4f} us, not just after a CLK rise")
+        instants = np.array([timing.rise(cycle + n + 1) for n in range(timing.count)]) + 100e-9
+        ends = [rise for rise in rst_rises if rise > fall]
+        if not ends or ends[0] < timing.rise(cycle + timing.count) - 1e-9:
+            raise RuntimeError(f"RST rose again before decision {timing.count - 1} of half {number} was read")
+        level = np.interp(instants, time, chop) > threshold
+        if not np.all(level == bool(number)):
+            raise RuntimeError(f"CHOP is not {'high' if number else 'low'} through half {number}")
+        result.append((decisions(time, d, instants, threshold), fall, instants[-1]))
+    return result
+
+
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    run = parameters.Run.from_environment()
     vin_fs = float(os.environ["SIGNOFF_VIN_FS"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
     timing = Timing()
-    header = os.environ["SIGNOFF_HEADER"]
-    # CHOP is low in both halves at the start, so one operating point serves both
-    operating = folder / "operating" / "conv.sp"
-    log = ngspice.run({operating: deck(timing, vin_fs, header, netlist, False)})[operating]
-    ctl = ngspice.value(log, "ctl_op")
-    texts = [deck(timing, vin_fs, header, netlist, swapped, ctl=ctl) for swapped in (False, True)]
-    runs = simulate([folder / "plain", folder / "swapped"], texts)
+    coefficients, _, sampling = parameters.design()
+    program = cosim.compile_sequencer(run.folder / "sequencer")
+    path = run.folder / "conv" / "conv.sp"
 
-    coefficients, step = caps.schematic_design(ROOT / "build" / "netlist")
+    def conversion():
+        return ngspice.run({path: deck(timing, vin_fs, run.header, run.netlist, program)})[path]
+
+    jobs = {"conversion": conversion} | parameters.loop_benches(run)
+    results = parameters.side_by_side(jobs)
+    data = np.loadtxt(path.parent / "conv.dat", skiprows=1)
+    if data.ndim != 2 or data.shape[1] < 5:
+        raise RuntimeError("conv.dat holds no waveform")
+    (plain, first, _), (swapped, _, last) = halves(data, timing, vddd / 2)
+
+    outputs = cosim.result(results["conversion"], vddd)
+    if outputs["done"] != 1 or outputs["busy"] != 0:
+        raise RuntimeError(f"et_seq gave done {outputs['done']} and busy {outputs['busy']} at the end")
+
     vref = coefficients.vref
-    halves = [decisions(data[:, 0], data[:, 1], timing.samples(), vddd / 2) for data in runs]
-    measured = chopped(*halves, vref)
+    measured = chopped(plain, swapped, vref)
     ideal = chopped_result(vin_fs * FULL_SCALE, timing.count, coefficients)
+    word = coi2(plain) - coi2(swapped)
 
-    currents = []
-    for data in runs:
-        window = (data[:, 0] >= timing.rise(timing.start)) & (data[:, 0] <= timing.stop)
-        time, supply = data[window, 0], data[window, 2]
-        currents.append(-np.trapezoid(supply, time) / (time[-1] - time[0]))
+    errors = parameters.loop_errors(results, sampling, coefficients)
+    predicted = model.chopped(vin_fs * FULL_SCALE, timing.count, coefficients, errors)
 
-    print(f"code_plain = {coi2(halves[0])}")
-    print(f"code_swapped = {coi2(halves[1])}")
-    print(f"result_plain_v = {estimate(halves[0], vref):.9f}")
-    print(f"result_swapped_v = {estimate(halves[1], vref):.9f}")
+    window = (data[:, 0] >= first) & (data[:, 0] <= last)
+    current = -np.trapezoid(data[window, 4], data[window, 0]) / (data[window, 0][-1] - data[window, 0][0])
+
+    print(f"code_plain = {coi2(plain)}")
+    print(f"code_swapped = {coi2(swapped)}")
+    print(f"result_plain_v = {estimate(plain, vref):.9f}")
+    print(f"result_swapped_v = {estimate(swapped, vref):.9f}")
     print(f"chopped_v = {measured:.9f}")
     print(f"ideal_chopped_v = {ideal:.9f}")
+    print(f"model_chopped_v = {predicted.result[0]:.9f}")
+    print(f"model_word = {predicted.sum[0]}")
+    print(f"seq_word = {outputs['s']}")
+    print(f"python_word = {word}")
+    print(f"seq_diff = {abs(outputs['s'] - word)}")
     print(f"c1 = {coefficients.c1:.6f}")
     print(f"c2 = {coefficients.c2:.6f}")
-    print(f"trim_step_pct = {step * 100:.6f}")
     print(f"err_pct_fs = {abs(measured - ideal) / FULL_SCALE * 100:.6f}")
-    print(f"idda_ua = {np.mean(currents) * 1e6:.3f}")
+    print(f"model_diff_pct_fs = {abs(predicted.result[0] - measured) / FULL_SCALE * 100:.6f}")
+    print(f"idda_ua = {current * 1e6:.3f}")
     return 0
 
 

@@ -1,4 +1,5 @@
-"""Trim span and steps of Int1's DAC-capacitor array, from a static charge measurement.
+"""Trim span and steps of Int1's DAC-capacitor array, and the gain error before and after trim,
+from static charge measurements.
 
 Int1 is held in phase 2 with its loop closed around Ci, and REFP carries a small AC drive. The
 differential output then measures the charge that each side's DAC capacitors take from REFP,
@@ -7,6 +8,20 @@ both decisions give every code; code 31 checks that.
 
 The converter gain is 1/(1 + t), where 1 + t is the DAC charge of both decisions together against
 its value at zero trim, so the gain change of a code from code 16 is Q(16) / Q(code) - 1.
+
+The gain before trim comes from one more held state: each Cs has its bottom plate on its input
+(P1D on) and its top plate on the summing node (P2 on), with P1 and every DAC switch off, and the
+differential input carries the AC drive. A decision step moves v1 by c1 (u - d Vr), so the input's
+output per volt against half the difference of the two decisions' output per volt of REFP is the
+gain, 1 for an ideal array. It is scaled by the sources' REFP - REFN over the pins' from the
+operating point. This static gain holds the capacitor ratios, the trim array at code 16 and the
+references' DC drop. It leaves out charge injection and settling, which the charge-transfer bench
+measures separately, and the drop from the references' switching current, which the model adds.
+
+The die is trimmed at 1.8 V and 27 C: the same deck with the corner's header rewritten to those
+conditions, keeping its process, resistor and capacitor corners and its seed. The trim procedure
+runs on the model with that condition's gain and picks the code, and the gain error with that code
+is the model's analog gain with the corner's gain and trim weights.
 """
 
 import os
@@ -16,7 +31,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ngspice
+from . import model, ngspice, parameters, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVEL = "spice/et_int1.spice"
@@ -25,6 +40,9 @@ REFP, REFN = 1.35, 0.45
 # weights agree within 1e-5 of their value
 FREQUENCY = 10e3
 MEASURED = (0, 1, 2, 4, 8, 16, 31)
+# the trim procedure converts at code 16 alone, so the trim condition measures only that code
+TRIM_CODES = (16,)
+TRIM_SUPPLY, TRIM_TEMPERATURE = 1.8, 27
 DECISIONS = ("high", "low")
 BITS = 5
 
@@ -45,7 +63,23 @@ def dac_levels(decision):
     return {"p2dp": int(high), "p2dpb": int(not high), "p2dn": int(not high), "p2dnb": int(high)}
 
 
-def deck(header, netlist):
+def input_run():
+    """The input on the bottom plates, the top plates on the summing nodes, code 16."""
+    levels = {"p1d": 1, "p1db": 0, "p2dp": 0, "p2dpb": 1, "p2dn": 0, "p2dnb": 1,
+              **{f"trim{bit}": 16 >> bit & 1 for bit in range(BITS)}}
+    lines = [f"alter @v{name}[dc] = {'$&vdddc' if level else '0'}" for name, level in levels.items()]
+    return "\n".join(lines + [
+        "alter @vrefp[acmag] = 0",
+        "alter @vinp[acmag] = 0.5",
+        "alter @vinn[acmag] = 0.5",
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        "let re_input = real(v(outp) - v(outn))",
+        "let im_input = imag(v(outp) - v(outn))",
+        "print re_input im_input",
+    ])
+
+
+def deck(header, netlist, codes=MEASURED):
     sources = []
     for name in [*PHASES, "p2dp", "p2dpb", "p2dn", "p2dnb"]:
         sources.append(f"v{name} {name}_s 0 {{vddd * {PHASES.get(name, 0)}}}")
@@ -54,7 +88,7 @@ def deck(header, netlist):
 
     runs = []
     for decision in DECISIONS:
-        for code in MEASURED:
+        for code in codes:
             levels = {**dac_levels(decision), **{f"trim{bit}": code >> bit & 1 for bit in range(BITS)}}
             lines = [f"alter @v{name}[dc] = {'$&vdddc' if level else '0'}" for name, level in levels.items()]
             lines += [
@@ -64,6 +98,7 @@ def deck(header, netlist):
                 f"print re_{decision}_{code} im_{decision}_{code}",
             ]
             runs.append("\n".join(lines))
+    runs.append(input_run())
     runs = "\n\n".join(runs)
     phases = "\n".join(sources)
     trims = "\n".join(trims)
@@ -87,10 +122,11 @@ xvcm refp refn vcmo vcmi vcmc 0 et_vcm
 xbias vdda 0 ib1 ib2 et_bias
 xib2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 
-* input at zero through 5 kOhm a side
-vin in_s 0 0.9
-rinp in_s inp 5k
-rinn in_s inn 5k
+* input at zero through 5 kOhm a side, its AC drive differential and off until the input run
+vinp inp_s 0 0.9 ac 0
+rinp inp_s inp 5k
+vinn inn_s 0 0.9 ac 0 180
+rinn inn_s inn 5k
 
 * phase 2 held
 {phases}
@@ -136,7 +172,8 @@ let out_cm_err = (v(outp) + v(outn)) / 2 - v(vcmo)
 let out_diff = v(outp) - v(outn)
 let sum_cm = (v(xint1.sump) + v(xint1.sumn)) / 2
 let ctl = v(xint1.xota.ctl)
-print out_cm_err out_diff sum_cm ctl
+let ref_pins = v(refp) - v(refn)
+print out_cm_err out_diff sum_cm ctl ref_pins
 
 {runs}
 .endc
@@ -147,29 +184,42 @@ print out_cm_err out_diff sum_cm ctl
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def parse(text):
-    """{(decision, code): complex transfer} and the operating point, from the ngspice log."""
+def parse(text, codes=MEASURED):
+    """{(decision, code) or "input": complex transfer} and the operating point, from the ngspice log."""
     values = {}
     for name, value in re.findall(rf"(?m)^(\w+)\s*=\s*({NUMBER})\s*$", text):
         if name in values:
             raise RuntimeError(f"{name} printed twice")
         values[name] = float(value)
 
-    transfers = {}
-    for decision in DECISIONS:
-        for code in MEASURED:
-            keys = [f"re_{decision}_{code}", f"im_{decision}_{code}"]
-            missing = [key for key in keys if key not in values]
-            if missing:
-                raise RuntimeError(f"no {', '.join(missing)} in the simulator output")
-            transfers[decision, code] = complex(values[keys[0]], values[keys[1]])
+    def pair(name):
+        keys = [f"re_{name}", f"im_{name}"]
+        missing = [key for key in keys if key not in values]
+        if missing:
+            raise RuntimeError(f"no {', '.join(missing)} in the simulator output")
+        return complex(values[keys[0]], values[keys[1]])
+
+    transfers = {(decision, code): pair(f"{decision}_{code}") for decision in DECISIONS for code in codes}
+    transfers["input"] = pair("input")
 
     point = {}
-    for key in ("out_cm_err", "out_diff", "sum_cm", "ctl"):
+    for key in ("out_cm_err", "out_diff", "sum_cm", "ctl", "ref_pins"):
         if key not in values:
             raise RuntimeError(f"no {key} in the simulator output")
         point[key] = values[key]
     return transfers, point
+
+
+def static_gain(transfers, point):
+    """Converter gain at code 16 before trim: the input's charge against a decision's, at the pins'
+    REFP - REFN."""
+    decision = (transfers["high", 16] - transfers["low", 16]) / 2
+    ratio = (transfers["input"] / decision).real
+    if not ratio > 0:
+        raise RuntimeError(f"the input moves the output against the DAC's charge (ratio {ratio:.4g})")
+    if not point["ref_pins"] > 0:
+        raise RuntimeError(f"REFP - REFN at the pins reads {point['ref_pins']:.4g} V")
+    return ratio * (REFP - REFN) / point["ref_pins"]
 
 
 def charges(transfers):
@@ -211,23 +261,66 @@ def figures(changes):
     }
 
 
+def model_weights(charge, bit_weights):
+    """Bit weights against code 16's DAC charge, as the model takes them."""
+    return tuple(float((weight / charge[16]).real) for weight in bit_weights)
+
+
+def model_errors(gain, trim_weights, sampling, k):
+    # the static gain carries none of the references' switching current, whose mean falls to zero
+    # at full scale, so referring the model's drop to a full-scale input adds all of it
+    return parameters.errors(sampling, static={"gain": gain - 1, "trim_weights": trim_weights, "gain_input": k.vref})
+
+
+CONDITION = {
+    "temperature": (r"(?m)^\.temp\s+\S+[ \t]*$", f".temp {TRIM_TEMPERATURE:g}"),
+    "vdd": (r"(?m)^\.param\s+vdd\s*=\s*\S+[ \t]*$", f".param vdd={TRIM_SUPPLY:g}"),
+    "vddd": (r"(?m)^\.param\s+vddd\s*=\s*\S+[ \t]*$", f".param vddd={TRIM_SUPPLY:g}"),
+}
+
+
+def trim_condition(header):
+    """The corner's header at 1.8 V and 27 C, with its process, resistor and capacitor corners and seed."""
+    for name, (pattern, line) in CONDITION.items():
+        header, count = re.subn(pattern, line, header)
+        if count != 1:
+            raise RuntimeError(f"the header sets {name} {count} times, not once")
+    return header
+
+
 # a failed measure or a failed operating point voids the static run too
 TROUBLE = ngspice.trouble("failed")
 
 
-def simulate(folder, text):
-    deck_path = folder / "trim.sp"
-    return ngspice.run({deck_path: text}, TROUBLE)[deck_path]
+def simulate(folder, header, netlist):
+    """Parsed logs at the corner and at the trim condition, which at the typical corner are one run."""
+    original = Path(header).read_text()
+    rewritten = trim_condition(original)
+    corner_deck = folder / "trim.sp"
+    decks = {corner_deck: deck(header, netlist)}
+    if rewritten != original:
+        folder.mkdir(parents=True, exist_ok=True)
+        condition_header = folder / "trim_condition_header.spice"
+        condition_header.write_text(rewritten)
+        decks[folder / "trim_condition.sp"] = deck(condition_header, netlist, TRIM_CODES)
+    logs = ngspice.run(decks, TROUBLE)
+    corner = parse(logs[corner_deck])
+    if len(decks) == 1:
+        return corner, corner
+    return corner, parse(logs[folder / "trim_condition.sp"], TRIM_CODES)
+
+
+def check_servos(point):
+    if abs(point["out_cm_err"]) > SERVO_LIMIT or abs(point["out_diff"]) > SERVO_LIMIT:
+        raise RuntimeError(f"servos left the outputs off: common mode {point['out_cm_err']:.4g} V from VCMO, "
+                           f"difference {point['out_diff']:.4g} V")
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    text = simulate(folder, deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
-    transfers, point = parse(text)
-
-    if abs(point["out_cm_err"]) > SERVO_LIMIT or abs(point["out_diff"]) > SERVO_LIMIT:
-        raise RuntimeError(f"servos left the outputs off: common mode {point['out_cm_err']:.4g} V from VCMO, "
-                           f"difference {point['out_diff']:.4g} V")
+    (transfers, point), condition = simulate(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    check_servos(point)
+    check_servos(condition[1])
 
     charge = charges(transfers)
     zero, bit_weights = weights(charge)
@@ -246,6 +339,24 @@ def main():
     print(f"ctl_v = {point['ctl']:.6f}")
     for name, value in results.items():
         print(f"{name} = {value:.6f}")
+
+    # gain before and after one trim at 1.8 V and 27 C
+    k, step, sampling = parameters.design()
+    corner_gain = static_gain(transfers, point)
+    condition_gain = static_gain(*condition)
+    corner_errors = model_errors(corner_gain, model_weights(charge, bit_weights), sampling, k)
+    condition_errors = model_errors(condition_gain, None, sampling, k)
+    print(f"gain_static_pct = {(corner_gain - 1) * 100:.6f}")
+    print(f"ref_drop_uv = {((REFP - REFN) - point['ref_pins']) * 1e6:.3f}")
+    print(f"trim_gain_static_pct = {(condition_gain - 1) * 100:.6f}")
+    print(f"pre_err_pct_fs = {abs(model.gain(trim.OSR, k, corner_errors) - 1) * 100:.6f}")
+
+    chosen = trim.trim(trim.model_part(k, condition_errors), k, step)
+    print(f"trim_gain_err_pct = {chosen.gain_error_pct:.6f}")
+    if not chosen.in_span:
+        raise RuntimeError(f"the die needs trim code {chosen.needed}, outside 0 to {trim.CODES - 1}")
+    print(f"trim_code = {chosen.code}")
+    print(f"post_err_pct_fs = {abs(model.gain(trim.OSR, k, corner_errors, chosen.code) - 1) * 100:.6f}")
     return 0
 
 

@@ -1,46 +1,89 @@
 import numpy as np
 import pytest
 
-from ellipse_tally.conv import Timing, decisions, deck
+from ellipse_tally.conv import Timing, crossings, decisions, deck, halves
+
+TIMING = Timing(count=4)
+HIGH = 1.8
 
 
-def test_reset_ends_on_the_rise_that_starts_decision_zero():
+def waveforms(timing, d_of_cycle, falls=(15, 22), chop_at=20.0, end=None):
+    """A testbench's view of RST, CHOP and D: RST falls 1.5 ns after the CLK rise of each cycle in
+    falls and rises again count cycles later; D of cycle n is held from its phase 1 to the next one."""
+    end = end or timing.rise(falls[-1] + timing.count + 3)
+    time = np.arange(0, end, 5e-9)
+    rst = np.full_like(time, HIGH)
+    for fall in falls:
+        low = (time > timing.rise(fall) + 1.5e-9) & (time < timing.rise(fall + timing.count) + 1.5e-9)
+        rst[low] = 0.0
+    chop = np.where(time > chop_at * timing.period, HIGH, 0.0)
+    cycle = np.floor((time - timing.first_rise - 0.5 * timing.period) / timing.period).astype(int)
+    d = np.array([HIGH if d_of_cycle(n) > 0 else 0.0 for n in cycle])
+    return np.column_stack([time, d, rst, chop, np.zeros_like(time)])
+
+
+def test_decisions_follow_each_fall_of_reset():
+    pattern = {15: 1, 16: -1, 17: 1, 18: 1, 22: -1, 23: -1, 24: 1, 25: -1}
+    data = waveforms(TIMING, lambda n: pattern.get(n, -1))
+    (plain, _, _), (swapped, _, _) = halves(data, TIMING, HIGH / 2)
+    # decision 0 is the one taken in the cycle whose rise released RST, read one rise later
+    assert list(plain) == [1, -1, 1, 1]
+    assert list(swapped) == [-1, -1, 1, -1]
+
+
+def test_chop_moving_while_reset_is_low_fails():
+    data = waveforms(TIMING, lambda n: 1, chop_at=16.7)
+    with pytest.raises(RuntimeError, match="CHOP moved"):
+        halves(data, TIMING, HIGH / 2)
+
+
+def test_chop_not_swapped_fails():
+    data = waveforms(TIMING, lambda n: 1, chop_at=40)
+    with pytest.raises(RuntimeError, match="CHOP is not high"):
+        halves(data, TIMING, HIGH / 2)
+
+
+def test_one_half_only_fails():
+    data = waveforms(TIMING, lambda n: 1, falls=(15,), chop_at=40)
+    with pytest.raises(RuntimeError, match="RST fell 1 times"):
+        halves(data, TIMING, HIGH / 2)
+
+
+def test_short_half_fails():
+    data = waveforms(TIMING, lambda n: 1)
+    time, rst = data[:, 0], data[:, 2]
+    rst[(time > TIMING.rise(17) + 1.5e-9) & (time < TIMING.rise(19) + 2e-9)] = HIGH
+    with pytest.raises(RuntimeError, match="RST rose again"):
+        halves(data, TIMING, HIGH / 2)
+
+
+def test_crossings_both_ways():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    level = np.array([0.0, 2.0, 2.0, 0.0])
+    assert list(crossings(time, level, 1.0, falling=False)) == [0.5]
+    assert list(crossings(time, level, 1.0, falling=True)) == [2.5]
+
+
+def test_start_is_seen_on_one_rise_after_the_power_up_reset():
     timing = Timing()
-    rise = timing.rise(timing.start)
-    assert 0 < timing.reset_end - rise < 5e-9
-    # decision n is read one CLK rise later, inside phase 1 of cycle n + 1
-    samples = timing.samples()
-    assert samples[0] == pytest.approx(timing.rise(timing.start + 1) + 100e-9)
-    assert np.allclose(np.diff(samples), timing.period)
-    assert len(samples) == timing.count
+    on, off = timing.start_window
+    rises = [timing.rise(n) for n in range(40)]
+    assert [rise for rise in rises if on < rise < off] == [timing.rise(12)]
+    assert timing.power_on < timing.rise(0)
 
 
-def test_chop_changes_only_while_reset_is_high():
-    timing = Timing()
-    assert 0 < timing.chop_flip < timing.reset_end
-    plain, swapped = (deck(timing, 0.7, "header", "netlist", side) for side in (False, True))
-    assert "vchop chop 0 pwl(" in plain
-    assert plain.split("vchop chop 0 ")[1].split("\n")[0].count("{vddd}") == 0
-    assert swapped.split("vchop chop 0 ")[1].split("\n")[0].count("{vddd}") == 1
-
-
-def test_input_levels_follow_the_full_scale():
-    text = deck(Timing(), -0.5, "header", "netlist", False)
+def test_deck_drives_only_power_on_start_and_static_pins():
+    text = deck(Timing(), -0.5, "header", "netlist", "/tmp/et_seq.vvp", code=21)
     assert "vinp inp_s 0 0.675000000" in text
     assert "vinn inn_s 0 1.125000000" in text
-
-
-def test_trim_code_sets_its_bits():
-    text = deck(Timing(), 0.0, "header", "netlist", False, code=21)
-    assert "vtrim0 trim0 0 {vddd}" in text
-    assert "vtrim1 trim1 0 0" in text
-    assert "vtrim2 trim2 0 {vddd}" in text
-    assert "vtrim4 trim4 0 {vddd}" in text
+    assert "vtrim0 trim0 0 {vddd}" in text and "vtrim1 trim1 0 0" in text and "vtrim4 trim4 0 {vddd}" in text
+    # RST and CHOP come from et_seq's output bridge, never from a source
+    assert "vrst" not in text and "vchop" not in text
+    assert 'sim_args=["/tmp/et_seq.vvp"]' in text
 
 
 def test_decisions_are_read_at_the_sampling_instants():
     time = np.linspace(0, 4e-6, 4001)
-    # D high during the second and fourth microsecond
     level = np.where((time // 1e-6) % 2 == 1, 1.8, 0.0)
     instants = np.array([0.5e-6, 1.5e-6, 2.5e-6, 3.5e-6])
     assert list(decisions(time, level, instants, 0.9)) == [-1, 1, -1, 1]

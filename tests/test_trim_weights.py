@@ -4,29 +4,35 @@ import stat
 import numpy as np
 import pytest
 
-from ellipse_tally import trim_weights
+from ellipse_tally import caps, trim, trim_weights
 from ellipse_tally.trim_weights import (MEASURED, charges, code_charges, figures, gain_changes, parse,
                                         weights)
 
 UNIT = 0.0005
 
 
-def ideal_transfers(unit=UNIT, bit_scale=(1, 1, 1, 1, 1)):
-    """Transfers of an array whose charge at code c is 1 + (16 - c) unit, split over both decisions."""
+def ideal_transfers(unit=UNIT, bit_scale=(1, 1, 1, 1, 1), codes=MEASURED, input_scale=1.0):
+    """Transfers of an array whose charge at code c is 1 + (16 - c) unit, split over both decisions.
+
+    c1 is 1/2: a decision moves the output by c1 per volt of REFP, as the input does per volt.
+    """
     transfers = {}
-    for code in MEASURED:
+    for code in codes:
         taken = sum(scale * (1 << bit) for bit, scale in enumerate(bit_scale) if code >> bit & 1)
         charge = 1 + (16 - taken) * unit
         transfers["high", code] = complex(-charge / 2, 1e-4)
         transfers["low", code] = complex(charge / 2, -1e-4)
+    transfers["input"] = complex(-0.5, 1e-4) * input_scale
     return transfers
 
 
-def log_of(transfers, skip=None, replace=None):
-    lines = ["out_cm_err = 1.0e-05", "out_diff = -2.0e-06", "sum_cm = 0.5", "ctl = 0.74"]
-    for (decision, code), value in transfers.items():
-        lines.append(f"re_{decision}_{code} = {value.real:.15e}")
-        lines.append(f"im_{decision}_{code} = {value.imag:.15e}")
+def log_of(transfers, skip=None, replace=None, ref_pins=0.9):
+    lines = ["out_cm_err = 1.0e-05", "out_diff = -2.0e-06", "sum_cm = 0.5", "ctl = 0.74",
+             f"ref_pins = {ref_pins:.15e}"]
+    for key, value in transfers.items():
+        name = key if key == "input" else "_".join(map(str, key))
+        lines.append(f"re_{name} = {value.real:.15e}")
+        lines.append(f"im_{name} = {value.imag:.15e}")
     lines = [line for line in lines if not (skip and line.startswith(skip + " "))]
     if replace:
         lines = [replace[1] if line.startswith(replace[0] + " ") else line for line in lines]
@@ -88,9 +94,9 @@ def test_doubled_bit_moves_its_step():
 def test_deck_sets_each_code_and_decision():
     text = trim_weights.deck("header.spice", "cells.spice")
     runs = text.split("ac lin")[0:-1]
-    assert len(runs) == 2 * len(MEASURED)
+    assert len(runs) == 2 * len(MEASURED) + 1
     # decision low, code 31
-    last = runs[-1].split("print")[-1]
+    last = runs[-2].split("print")[-1]
     assert "alter @vp2dp[dc] = 0" in last and "alter @vp2dn[dc] = $&vdddc" in last
     assert all(f"alter @vtrim{bit}[dc] = $&vdddc" in last for bit in range(5))
     # decision high, code 2
@@ -127,24 +133,42 @@ def test_nonfinite_gains_fail():
         figures(np.zeros(31))
 
 
-def fake_ngspice(folder, text, code=0):
-    """An ngspice that prints a fixed log and exits with code."""
+def fake_ngspice(folder, text, code=0, condition=None):
+    """An ngspice that prints a fixed log, or another for the trim condition's deck, and exits with code."""
     (folder / "log.txt").write_text(text)
+    (folder / "condition.txt").write_text(text if condition is None else condition)
     program = folder / "bin" / "ngspice"
     program.parent.mkdir(exist_ok=True)
-    program.write_text(f"#!/bin/sh\ncat '{folder / 'log.txt'}'\nexit {code}\n")
+    program.write_text(f"""#!/bin/sh
+case "$2" in
+trim_condition.sp) cat '{folder / 'condition.txt'}' ;;
+*) cat '{folder / 'log.txt'}' ;;
+esac
+exit {code}
+""")
     program.chmod(program.stat().st_mode | stat.S_IEXEC)
     return str(program.parent)
+
+
+TT_HEADER = """* tt sample 3
+.include /kit/corners/tt.spice
+.option seed=3 reltol=1e-4
+.temp 27
+.param vdd=1.8
+.param vddd=1.8
+"""
+SS_HEADER = TT_HEADER.replace("tt", "ss").replace(".temp 27", ".temp 70").replace("=1.8", "=1.62")
 
 
 @pytest.fixture
 def bench(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
 
-    def run(text, code=0):
-        monkeypatch.setenv("PATH", fake_ngspice(tmp_path, text, code) + os.pathsep + os.environ["PATH"])
+    def run(text, code=0, condition=None, header=TT_HEADER):
+        (tmp_path / "header.spice").write_text(header)
+        monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+        monkeypatch.setenv("PATH", fake_ngspice(tmp_path, text, code, condition) + os.pathsep + os.environ["PATH"])
         return trim_weights.main()
 
     return run
@@ -176,3 +200,126 @@ def test_bench_fails_on_a_truncated_log(bench):
 def test_bench_fails_when_the_servos_lose_the_outputs(bench):
     with pytest.raises(RuntimeError, match="servos"):
         bench(log_of(ideal_transfers(), replace=("out_cm_err", "out_cm_err = 0.05")))
+
+
+def test_ideal_array_has_unity_static_gain():
+    transfers, point = parse(log_of(ideal_transfers()))
+    assert trim_weights.static_gain(transfers, point) == pytest.approx(1, abs=1e-12)
+    # a 90 uV drop of REFP - REFN at the pins raises the gain by 0.01%
+    transfers, point = parse(log_of(ideal_transfers(), ref_pins=0.9 - 90e-6))
+    assert trim_weights.static_gain(transfers, point) == pytest.approx(1 / (1 - 1e-4), rel=1e-12)
+    # the input at twice the DAC's charge per volt
+    transfers, point = parse(log_of(ideal_transfers(input_scale=2)))
+    assert trim_weights.static_gain(transfers, point) == pytest.approx(2, abs=1e-9)
+
+
+def test_static_gain_is_at_code_16():
+    # bits 0 to 3 twice their weight move codes 1 to 15 but not code 16
+    transfers, point = parse(log_of(ideal_transfers(bit_scale=(2, 2, 2, 2, 1))))
+    assert trim_weights.static_gain(transfers, point) == pytest.approx(1, abs=1e-12)
+    transfers, point = parse(log_of(ideal_transfers(unit=0.001, bit_scale=(1, 1, 1, 1, 0.5))))
+    assert trim_weights.static_gain(transfers, point) == pytest.approx(1 / (1 + 8 * 0.001), rel=1e-9)
+
+
+def test_input_against_the_dac_fails():
+    transfers, point = parse(log_of(ideal_transfers(input_scale=-1)))
+    with pytest.raises(RuntimeError, match="against the DAC"):
+        trim_weights.static_gain(transfers, point)
+
+
+def test_model_weights_against_code_16():
+    transfers, _ = parse(log_of(ideal_transfers()))
+    charge = charges(transfers)
+    _, bit_weights = weights(charge)
+    found = trim_weights.model_weights(charge, bit_weights)
+    assert found == pytest.approx([UNIT * (1 << bit) for bit in range(5)], rel=1e-6)
+
+
+def test_missing_or_garbled_gain_lines_fail():
+    for name in ("re_input", "im_input", "ref_pins"):
+        with pytest.raises(RuntimeError, match=name):
+            parse(log_of(ideal_transfers(), skip=name))
+    for garbled in ("ref_pins = nan", "ref_pins = 0.9.1", "re_input = -"):
+        with pytest.raises(RuntimeError, match=garbled.split()[0]):
+            parse(log_of(ideal_transfers(), replace=(garbled.split()[0], garbled)))
+
+
+def test_trim_condition_needs_code_16_alone():
+    text = log_of(ideal_transfers(codes=(16,)))
+    transfers, _ = parse(text, (16,))
+    assert set(transfers) == {("high", 16), ("low", 16), "input"}
+    with pytest.raises(RuntimeError, match="re_high_0"):
+        parse(text)
+    with pytest.raises(RuntimeError, match="re_high_16"):
+        parse(log_of(ideal_transfers(codes=(16,)), skip="re_high_16"), (16,))
+
+
+def test_deck_drives_the_input_differentially():
+    text = trim_weights.deck("header.spice", "cells.spice")
+    assert "vinp inp_s 0 0.9 ac 0\n" in text and "vinn inn_s 0 0.9 ac 0 180\n" in text
+    run = text.split("ac lin")[-2].split("print")[-1]
+    for line in ("alter @vrefp[acmag] = 0", "alter @vinp[acmag] = 0.5", "alter @vinn[acmag] = 0.5",
+                 "alter @vp1d[dc] = $&vdddc", "alter @vp1db[dc] = 0", "alter @vp2dp[dc] = 0",
+                 "alter @vp2dpb[dc] = $&vdddc", "alter @vp2dn[dc] = 0", "alter @vp2dnb[dc] = $&vdddc",
+                 "alter @vtrim4[dc] = $&vdddc", "alter @vtrim3[dc] = 0"):
+        assert line + "\n" in run
+    assert "let ref_pins = v(refp) - v(refn)" in text
+    condition = trim_weights.deck("header.spice", "cells.spice", (16,))
+    assert condition.count("ac lin") == 3 and "re_high_0" not in condition
+
+
+def test_header_rewritten_to_the_trim_condition():
+    rewritten = trim_weights.trim_condition(SS_HEADER)
+    assert rewritten == SS_HEADER.replace(".temp 70", ".temp 27").replace("=1.62", "=1.8")
+    assert "corners/ss.spice" in rewritten and "seed=3" in rewritten
+    assert trim_weights.trim_condition(TT_HEADER) == TT_HEADER
+    with pytest.raises(RuntimeError, match="temperature"):
+        trim_weights.trim_condition(SS_HEADER.replace(".temp 70\n", ""))
+    with pytest.raises(RuntimeError, match="vddd"):
+        trim_weights.trim_condition(SS_HEADER + ".param vddd=1.62\n")
+
+
+def printed(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_bench_trims_at_the_trim_condition(bench, capsys, tmp_path):
+    step = caps.schematic_design(trim.ROOT / "build" / "netlist")[1]
+    # 0.25% high at 1.8 V and 27 C needs 4.6 design steps, so code 11; 0.35% at the corner alone would give 10
+    corner = log_of(ideal_transfers(), ref_pins=0.9 / 1.0035)
+    condition = log_of(ideal_transfers(codes=(16,)), ref_pins=0.9 / 1.0025)
+    assert bench(corner, condition=condition, header=SS_HEADER) == 0
+    values = printed(capsys)
+    assert (tmp_path / "run" / "trim_condition.sp").exists()
+    assert round(16 - 0.0025 / step) == 11
+    assert int(values["trim_code"]) == 11
+    assert float(values["gain_static_pct"]) == pytest.approx(0.35, abs=1e-6)
+    assert float(values["trim_gain_static_pct"]) == pytest.approx(0.25, abs=1e-6)
+    # the model adds the references' switching drop through 50 Ohm, 0.0026% at 0.7 FS
+    assert float(values["pre_err_pct_fs"]) == pytest.approx(0.35, abs=0.004)
+    assert float(values["post_err_pct_fs"]) == pytest.approx((1.0035 / (1 + 5 * UNIT) - 1) * 100, abs=0.004)
+
+
+def test_bench_runs_once_at_the_trim_condition(bench, capsys, tmp_path):
+    assert bench(log_of(ideal_transfers(), ref_pins=0.9 / 0.9972)) == 0
+    values = printed(capsys)
+    assert not (tmp_path / "run" / "trim_condition.sp").exists()
+    assert int(values["trim_code"]) == 21
+    assert float(values["pre_err_pct_fs"]) == pytest.approx(0.28, abs=0.004)
+    assert float(values["post_err_pct_fs"]) < 0.03
+
+
+def test_bench_fails_outside_the_trim_span(bench, capsys):
+    with pytest.raises(RuntimeError, match="needs trim code -6"):
+        bench(log_of(ideal_transfers(), ref_pins=0.9 / 1.012))
+    values = printed(capsys)
+    assert "pre_err_pct_fs" in values and "post_err_pct_fs" not in values
+
+
+def test_bench_fails_when_the_trim_condition_fails(bench):
+    with pytest.raises(RuntimeError, match="re_input"):
+        bench(log_of(ideal_transfers()), condition=log_of(ideal_transfers(codes=(16,)), skip="re_input"),
+              header=SS_HEADER)
+    with pytest.raises(RuntimeError, match="servos"):
+        bench(log_of(ideal_transfers()), header=SS_HEADER,
+              condition=log_of(ideal_transfers(codes=(16,)), replace=("out_diff", "out_diff = 0.01")))

@@ -1,0 +1,634 @@
+ellipse-tally datasheet
+=======================
+
+ellipse-tally (et_adc) is a second-order incremental delta-sigma ADC macro on SKY130 for battery
+and skin-temperature bridge voltages in a wearable health chip. It runs from 1.8 V (1.62 to
+1.98 V, -10 to 70 C) on a 1 MHz clock and converts a differential input against external
+references of 0.45 V and 1.35 V, so full scale (FS) is ±0.9 V differential. The circuit is fully
+differential and switched-capacitor with bottom-plate sampling. Int1 is a two-stage op-amp
+integrating onto 2 pF from 1 pF MIM sampling capacitors a side, Int2 a folded-cascode OTA, and a
+passive capacitive adder forms the feed-forward sum for a StrongARM comparator. Each result is two
+conversions with the input polarity swapped (system chopping), and their difference cancels offset
+and charge injection. A 5-bit capacitor trim on Int1's DAC sets the gain in steps of about 0.05%
+after production test. The sequencer et_seq, synthesised SystemVerilog in the kit's sky130_fd_sc_hd
+cells, runs the resets, counts the decisions, swaps the chopper, decimates the bitstream with a
+second-order cascaded integrator, and returns an 18-bit signed result at an OSR of 64 or 256.
+
+Pins
+----
+
+et_adc, the analog macro:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 22 50
+
+   * - Pin
+     - Direction
+     - Level
+     - Description
+   * - VDDA
+     - supply
+     - 1.62 to 1.98 V
+     - Analog supply of the op-amps, bias, comparator, chopper and trim switches.
+   * - VDDD
+     - supply
+     - equal to VDDA
+     - Supply of the clock generator and the switch drivers.
+   * - VSS
+     - ground
+     - 0 V
+     - The macro's only ground, tied to the substrate.
+   * - INP, INN
+     - analog input
+     - 0.9 V common mode
+     - Differential input u = INP - INN, usable from -0.9 to +0.9 FS (±0.81 V).
+   * - REFP
+     - analog input
+     - 1.35 V
+     - Upper reference, taken by the DAC and by the common-mode divider.
+   * - REFN
+     - analog input
+     - 0.45 V
+     - Lower reference. REFP - REFN is Vr = 0.9 V, which sets full scale.
+   * - CLK
+     - digital input
+     - CMOS, VDDD
+     - 1 MHz clock. CLK high is phase 1 (sampling), CLK low is phase 2 (integration).
+   * - RST
+     - digital input
+     - CMOS, VDDD
+     - High shorts Ci1, Ci2 and the adder. Driven by et_seq.
+   * - CHOP
+     - digital input
+     - CMOS, VDDA
+     - Low passes INP to Int1's positive side, high swaps INP and INN. Driven by et_seq and
+       changed only while RST is high.
+   * - TRIM[4:0]
+     - digital input
+     - CMOS, VDDA
+     - Gain trim code, static. Code 16 is the centre of the span.
+   * - D
+     - digital output
+     - CMOS, VDDA
+     - Comparator decision of the cycle, high for d = +1. It is latched at the fall of phase 1 and
+       held through phase 2 and the next phase 1.
+
+et_seq, the sequencer and decimator (one clock domain, CMOS levels of its 1.8 V supply):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Pin
+     - Direction
+     - Description
+   * - CLK
+     - input
+     - The macro's clock. Every flip-flop acts on its rising edge.
+   * - POR_N
+     - input
+     - Power-on reset, active low. It is asserted at once and released through a two-stage
+       synchronizer.
+   * - START
+     - input
+     - Sampled on a CLK rise. High starts a chopped conversion. Ignored while BUSY is high.
+   * - OSR_SEL
+     - input
+     - 0 selects N = 64, 1 selects N = 256. Latched when START is taken.
+   * - D
+     - input
+     - et_adc's D.
+   * - RST
+     - output
+     - To et_adc's RST. High from power-up until the first count, and between counts.
+   * - CHOP
+     - output
+     - To et_adc's CHOP. Low for the first half of a conversion, high for the second.
+   * - BUSY
+     - output
+     - High through the power-up reset and from the CLK rise that takes START until DONE rises.
+   * - DONE
+     - output
+     - Rises with S on the last counted CLK rise and stays high until the next START is taken.
+   * - S[17:0]
+     - output
+     - Chopped sum D(+) - D(-), two's complement. Held until the next DONE.
+
+Timing
+------
+
+Within one clock, CLK high is phase 1: Int1 samples the input on Cs, Int2 samples Int1's output
+and the adder samples the three signals. The comparator decides at the end of phase 1 and its
+latch drives D. In phase 2 each Cs bottom plate is connected to REFP or REFN by D while Int1
+integrates, and Int2 integrates. The decision of cycle n is read on the CLK rise of cycle n + 1,
+so the D held over from a reset is never counted.
+
+After POR_N rises, the power-up reset lasts 12 CLK cycles (two in the synchronizer and ten
+counted), with RST and BUSY high. Twelve cycles are needed because Int1's switched-capacitor
+common-mode loop corrects about 29% of its error a cycle. BUSY then falls and START can be taken.
+A chopped conversion then runs as below, counting CLK rises from the one at which START is
+sampled high (rise k).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 60
+
+   * - CLK rise
+     - RST
+     - CHOP
+     - Event
+   * - k
+     - high
+     - low
+     - START is taken: OSR_SEL is latched, BUSY rises and DONE falls.
+   * - k + 1
+     - high
+     - low
+     - CHOP takes the first half's level, two cycles before RST falls.
+   * - k + 3
+     - falls
+     - low
+     - This rise starts phase 1 of the first counted cycle (cycle 0).
+   * - k + 4 + n, n = 0 to N - 1
+     - low
+     - low
+     - Decision n is read from D. At n = N - 1 RST rises again.
+   * - k + 4 + N
+     - high
+     - rises
+     - The chop swap, inside the 3-cycle reset between the halves.
+   * - k + 6 + N
+     - falls
+     - high
+     - Cycle 0 of the swapped half.
+   * - k + 7 + N + n, n = 0 to N - 1
+     - low
+     - high
+     - Decision n of the swapped half is read. At n = N - 1 RST rises, S is loaded, DONE rises and
+       BUSY falls.
+   * - k + 7 + 2N
+     - high
+     - falls
+     - CHOP returns low while RST is high.
+
+A conversion takes 2N + 6 cycles from START to DONE: 134 us at OSR 64 and 518 us at OSR 256.
+TRIM must not change during a conversion. A START that arrives while BUSY is high is ignored, and
+OSR_SEL is read only when START is taken.
+
+Output coding
+-------------
+
+Each half's decisions d[n] = ±1 are decimated as D = sum over n of (N - 1 - n) d[n], and S is
+D(+) - D(-), the first half's sum less the swapped half's. The input is
+
+    u_c = K_N Vr S / (N (N - 1))
+
+with Vr = REFP - REFN. K_N is the per-OSR gain constant, the reciprocal of the ideal modulator's
+gain fitted as the trim procedure fits it (inputs spread over ±20 mV around ±0.7 FS) with the
+coefficients of the schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - OSR (N)
+     - Ideal gain
+     - K_N
+     - S at ±FS
+     - Weight of one count of S
+   * - 64
+     - 1.000546
+     - 0.999455
+     - ±4032
+     - 223 uV
+   * - 256
+     - 1.0000402
+     - 0.9999598
+     - ±65280
+     - 13.8 uV
+
+For example, the ideal modulator gives S = 2824 for +0.7 FS (0.63 V) at OSR 64, which reads
+0.999455 × 0.9 V × 2824 / 4032 = 0.6300 V.
+
+Electrical characteristics
+--------------------------
+
+Unless a row says otherwise, CLK runs at 1 MHz with 2 ns edges through 50 Ohm, REFP and REFN come
+from 1.35 V and 0.45 V through 50 Ohm each, INP and INN come through 5 kOhm each at a common mode
+of 0.9 V, and TRIM is 16. The corners are those of the specification:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDDA = VDDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.62 V
+     - -10 C
+     - high
+   * - ss_hot
+     - slow
+     - 1.62 V
+     - 70 C
+     - high
+   * - ff_hot
+     - fast
+     - 1.98 V
+     - 70 C
+     - low
+
+Every figure states its source. "Extracted" means Int1 (et_int1_ota and et_int1_sc) from its
+extracted layout, capacitance only, with the other blocks as transistor-level schematics (kit
+models, junction areas and estimated wire loads). "Schematic" means the block's schematic on its
+own bench. "Model" means the Python model of errors and noise, with its parameters taken from
+short transistor benches of the same corner and sample on the extracted Int1. Two kinds of run
+made the figures: the clean-clone CI run of commit d3e61ae (every corner, 30 mismatch samples
+where a row asks for them), and single-bench runs of ``signoff sim`` at one corner on the working
+tree of 2026-12-23. The worst value over the row's corners and samples is given, with its corner.
+A cell reading (CI) waits for the CI run of the release.
+
+Op-amps, bias and blocks:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 16 10 19 10 20
+
+   * - Row
+     - Conditions
+     - Limit
+     - Worst
+     - Source
+     - Run
+   * - Int1 differential DC gain, under its integrator load (int1_gain)
+     - every corner
+     - ≥ 80 dB
+     - 85.9 dB (ff_hot), 96.4 dB at tt
+     - extracted
+     - CI run of commit d3e61ae
+   * - Int1 DC gain, stretch (int1_gain_stretch)
+     - tt
+     - ≥ 90 dB
+     - 96.4 dB
+     - extracted
+     - CI run of commit d3e61ae
+   * - Int1 unity-gain bandwidth (int1_ugb)
+     - every corner
+     - ≥ 12 MHz
+     - 19.0 MHz (ss_cold), 24.5 MHz at tt
+     - extracted
+     - CI run of commit d3e61ae
+   * - Int1 phase margin (int1_pm)
+     - every corner
+     - ≥ 60 deg
+     - 88.2 deg (ss_cold)
+     - extracted
+     - CI run of commit d3e61ae
+   * - Int1 first-stage common-mode loop phase margin (int1_cm1_pm)
+     - every corner
+     - ≥ 45 deg
+     - 96.7 deg (ff_hot)
+     - extracted
+     - CI run of commit d3e61ae
+   * - Int1 second-stage (switched-capacitor) common-mode loop phase margin (int1_cm2_pm)
+     - every corner
+     - ≥ 45 deg
+     - 129.1 deg (ff_hot)
+     - extracted
+     - CI run of commit d3e61ae
+   * - Int2 phase margin under its integrator load (int2_pm)
+     - every corner
+     - ≥ 60 deg
+     - 75.8 deg (ff_hot)
+     - schematic
+     - CI run of commit d3e61ae
+   * - Int2 common-mode loop phase margin (int2_cm_pm)
+     - every corner
+     - ≥ 45 deg
+     - 92.1 deg (ss_cold)
+     - schematic
+     - CI run of commit d3e61ae
+   * - Bias start-up after the supply settles, 1 us and 1 ms ramps from 0 V (bias_startup)
+     - every corner
+     - ≤ 20 us
+     - 0.0015 us (ss_cold)
+     - schematic
+     - CI run of commit d3e61ae
+   * - Bias start-up from the zero-current state (bias_dead_start)
+     - every corner
+     - ≤ 20 us
+     - 6.7 us (tt)
+     - schematic
+     - CI run of commit d3e61ae
+   * - Op-amp bias lines from the zero-current state, within 10 mV (ota_start)
+     - every corner
+     - ≤ 20 us
+     - 0.80 us (ss_cold)
+     - extracted
+     - CI run of commit d3e61ae
+   * - Signal switch on-resistance, 0.45 to 1.35 V (sw_ron)
+     - every corner
+     - ≤ 10 kOhm
+     - 7.33 kOhm (ss_cold)
+     - extracted
+     - CI run of commit d3e61ae
+   * - Summing-node common mode after reset, against VCMI (reset_cm)
+     - every corner
+     - ≤ 50 mV
+     - 19.3 mV (ss_cold)
+     - extracted
+     - CI run of commit d3e61ae
+   * - Comparator decisions wrong at 0.1 mV (comp_errors)
+     - both signs, either previous state, every corner
+     - 0
+     - 0
+     - extracted
+     - CI run of commit d3e61ae
+   * - Comparator decision to close of its window at 0.1 mV (comp_margin)
+     - every corner
+     - ≥ 0 ns
+     - 2.45 ns (ff_hot)
+     - extracted
+     - CI run of commit d3e61ae
+
+Conversion, supply and sequencer:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 16 10 19 10 20
+
+   * - Row
+     - Conditions
+     - Limit
+     - Worst
+     - Source
+     - Run
+   * - Chopped OSR-64 result against the ideal modulator (conv_tt)
+     - tt, -0.5, 0 and +0.7 FS
+     - ≤ 0.1% FS
+     - 0.0496% FS (-0.5 and +0.7 FS), 0 at 0 FS
+     - extracted
+     - CI run of commit d3e61ae
+   * - Chopped OSR-64 result of +0.7 FS against the ideal modulator (conv_p07)
+     - every corner
+     - ≤ 0.1% FS
+     - 0.0496% FS at every corner
+     - extracted
+     - CI run of commit d3e61ae
+   * - Analog supply current, mean over a conversion (supply_current)
+     - tt, +0.7 FS
+     - ≤ 500 uA
+     - 303 uA
+     - extracted
+     - CI run of commit d3e61ae
+   * - Model against transistors, chopped OSR-64 code of +0.7 FS (model_match)
+     - every corner
+     - ≤ 0.1% FS
+     - (CI)
+     - model and extracted
+     - (CI)
+   * - S of et_seq against the Python decimation of the same D trace (conv_seq)
+     - every corner, +0.7 FS
+     - 0
+     - (CI)
+     - logic in the extracted run
+     - (CI)
+   * - Sequencer bench: mismatching results, cases checked, unknown outputs after reset
+       (seq_bench, seq_bench_cases, seq_reset)
+     - Icarus
+     - 0, ≥ 20, 0
+     - (CI)
+     - logic
+     - (CI)
+   * - Sequencer flow: routing violations, setup and hold slack at slow and fast corners with a
+       5% derate (seq_route, seq_setup_slow, seq_hold_slow, seq_setup_fast, seq_hold_fast)
+     - OpenROAD, sky130hd
+     - 0, ≥ 0 ns
+     - (CI)
+     - logic
+     - (CI)
+
+Gain and trim:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 16 10 19 10 20
+
+   * - Row
+     - Conditions
+     - Limit
+     - Worst
+     - Source
+     - Run
+   * - Gain error after one trim at 1.8 V and 27 C (gain_trimmed)
+     - every corner, 30 samples
+     - ≤ 0.05% FS
+     - (CI). At tt 0.0206% FS (sample 26).
+     - model
+     - (CI). tt: signoff sim at tt, working tree of 2026-12-23
+   * - Gain error before trim, code 16, printed (gain_pretrim)
+     - every corner, 30 samples
+     - none
+     - (CI). At tt 0.0195 to 0.0206% FS.
+     - model
+     - (CI). tt: signoff sim at tt, working tree of 2026-12-23
+   * - Int1 gain before trim against REFP - REFN at the sources (int1_gain_error)
+     - every corner
+     - ≤ 0.03%
+     - 0.0067% (ff_hot)
+     - extracted
+     - CI run of commit d3e61ae
+   * - The same over mismatch (int1_gain_error_samples)
+     - ss_hot, 30 samples
+     - ≤ 0.03%
+     - 0.0073% (sample 3)
+     - extracted
+     - CI run of commit d3e61ae
+   * - Gain change at code 0 from code 16 (trim_low)
+     - every corner, 30 samples
+     - ≤ -0.775%
+     - -0.803% (ff_hot)
+     - model of the extracted array
+     - CI run of commit d3e61ae
+   * - Gain change at code 31 from code 16 (trim_high)
+     - every corner, 30 samples
+     - ≥ +0.725%
+     - +0.766% (ff_hot)
+     - model of the extracted array
+     - CI run of commit d3e61ae
+   * - Largest step between adjacent codes (trim_step_max)
+     - every corner, 30 samples
+     - ≤ 0.06%
+     - 0.0554% (ss_cold)
+     - model of the extracted array
+     - CI run of commit d3e61ae
+   * - Smallest step between adjacent codes (trim_step_min)
+     - every corner, 30 samples
+     - ≥ 0.04%
+     - 0.0492% (ff_hot)
+     - model of the extracted array
+     - CI run of commit d3e61ae
+
+Offset, noise and linearity:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 16 10 19 10 20
+
+   * - Row
+     - Conditions
+     - Limit
+     - Worst
+     - Source
+     - Run
+   * - Chopped offset, unquantised transfer at zero input (offset_chopped)
+     - ss_hot, 30 samples
+     - ≤ 50 uV
+     - (CI). Nominal (no mismatch) 0.39 uV.
+     - model
+     - (CI). Nominal: signoff sim at ss_hot, working tree of 2026-12-23
+   * - Unchopped offset, printed (offset_unchopped)
+     - ss_hot, 30 samples
+     - none
+     - (CI). Nominal 92.8 uV.
+     - model
+     - (CI). Nominal: signoff sim at ss_hot, working tree of 2026-12-23
+   * - Int1 input-referred offset, unchopped, printed (int1_offset)
+     - ss_hot, 30 samples
+     - none
+     - 0.30 to 4.47 mV
+     - extracted
+     - CI run of commit d3e61ae
+   * - Chopped offset left by the chopper's asymmetry, printed (chop_residual)
+     - ss_hot, 30 samples
+     - none
+     - 0.025 to 2.2 uV, near the bench's resolution of about 1 uV
+     - extracted
+     - CI run of commit d3e61ae
+   * - Input-referred noise of a chopped OSR-256 result, an estimate from .noise and kT/C (noise)
+     - every corner
+     - ≤ 40 uVrms
+     - (CI). At tt 9.2 uVrms (estimate).
+     - model
+     - (CI). tt: signoff sim at tt, working tree of 2026-12-23
+   * - INL at 14 bits over ±0.9 FS, OSR 256, LSB = FS/2^13 (inl14)
+     - every corner
+     - ≤ 2 LSB
+     - (CI). At tt 1.22 LSB.
+     - model
+     - (CI). tt: signoff sim at tt, working tree of 2026-12-23
+   * - INL at 15 bits, stretch (inl15_stretch)
+     - every corner
+     - ≤ 1 LSB
+     - (CI). At tt 2.44 LSB, unmet.
+     - model
+     - (CI). tt: signoff sim at tt, working tree of 2026-12-23
+
+The noise figure is an estimate: ngspice has no periodic noise analysis and its devices make no
+noise in a transient, so the op-amps' densities come from .noise in phase 2 and the model carries
+them, with the sampling capacitors' kT/C, through the chopped decimation. At tt the estimate is
+6.6 uVrms of kT/C, 4.5 uVrms of Int1's white noise, 4.6 uVrms of its flicker noise and 0.5 uVrms
+from Int2.
+
+INL is the largest deviation of the chopped result from the line through its values at -0.9 and
++0.9 FS.
+
+.. figure:: figures/int1_open_loop.png
+   :width: 700
+
+   Int1 open-loop gain and phase under its integrator load at tt, extracted (int1_ac, signoff sim
+   at tt, working tree of 2026-12-23, drawn by ``make datasheet``). The dashed line marks the
+   unity-gain frequency.
+
+.. figure:: figures/inl_osr256.png
+   :width: 700
+
+   INL of the chopped OSR-256 result at tt from the model, with the ideal modulator's own
+   deviation (inl, signoff sim at tt, working tree of 2026-12-23, drawn by ``make datasheet``).
+   The dashed lines are the 14-bit limit and the dotted lines the 15-bit stretch limit.
+
+Trim
+----
+
+The gain is trimmed once, in production test at 1.8 V and 27 C, by the procedure in
+``ellipse_tally.trim``:
+
+1. With TRIM at 16, 21 inputs spread evenly over ±2 mV around +0.7 FS (+0.63 V) and 21 around
+   -0.7 FS are converted, one chopped OSR-256 conversion each.
+2. The gain is the difference of the two sides' mean results, u = Vr S / (N (N - 1)), over the
+   difference of their mean inputs, divided by the ideal modulator's gain at OSR 256 (1.0000402).
+3. Code c scales the DAC charge by 1 + (16 - c) s, so the gain at code c is G16 / (1 + (16 - c) s),
+   with s the trim unit of the schematic capacitors (0.0543%). The code whose gain is nearest 1
+   is picked and written to TRIM.
+
+``python3 -m ellipse_tally.trim FILE`` reads one conversion a line (trim code, input in volts, S)
+and prints gain_err_pct and code. The spread of the inputs averages the quantisation pattern of
+the chopped result, which would otherwise leave up to 0.011% in the fitted gain.
+
+The array moves the converter gain from code 16 by -0.80% at code 0 and by +0.77% at code 31 at the
+worst corner, in steps of 0.049% to 0.055% (trim_low, trim_high and the step rows above). The
+procedure returns a code for a fitted gain error from -15.5 s to +16.5 s (-0.84% to +0.90%), where
+the unrounded code lies between -0.5 and 31.5. Outside that range it returns no code, prints the
+code that would be needed and exits with status 1, and the part must be rejected. Note that a
+gain error beyond the array's own span but inside the procedure's range gets an end code, and
+its residual error can then exceed 0.05% FS. The dice simulated so far need no trim at all (the
+pre-trim error is 0.02% at tt, under half a step).
+
+.. figure:: figures/trim_transfer.png
+   :width: 700
+
+   Converter gain change from code 16 against trim code, and the step between adjacent codes
+   with the limits of trim_step_min and trim_step_max, from the printed bit weights of the first
+   mismatch sample at each corner (trim, signoff sim at each corner with 30 samples, working tree
+   of 2026-12-23, drawn by ``make datasheet``).
+
+.. figure:: figures/trim_gain_error.png
+   :width: 700
+
+   Gain error before trim (code 16) and after one trim at 1.8 V and 27 C, 30 mismatch samples at
+   each corner, from the model with the extracted array (pre_err_pct_fs and post_err_pct_fs of the
+   same trim runs).
+
+Sources and references
+----------------------
+
+Every figure assumes the testbench's sources: INP and INN each through 5 kOhm, REFP and REFN each
+through 50 Ohm, and CLK with 2 ns edges through 50 Ohm. A source with a higher impedance changes
+the figures in two ways.
+
+The references carry the DC current of the common-mode divider, 0.38 uA at tt, and the DAC's
+switching current. The mean switching current on each reference line is
+
+    I = fs Cs (Vr / 2) (1 - (u / Vr)^2)
+
+with fs = 1 MHz and Cs = 1 pF, which is 0.45 uA at zero input and 0.09 uA at 0.9 FS. Each uA that
+flows through both 50 Ohm lines lowers REFP - REFN by 100 uV and raises the gain by 0.011%. The
+trim bench reads 38 uV of drop at tt from the divider alone. The part of the current that follows
+u^2 adds a cubic term to the transfer, which the INL figures include for 50 Ohm and which grows in
+proportion to the reference impedance. The input's 5 kOhm settles within the 485 ns of phase 1 to
+5 uV, and a higher input impedance leaves a settling error that grows with it.
+
+Rows not met
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Best figure
+     - Reason
+   * - inl15_stretch
+     - ≤ 1 LSB at 15 bits
+     - 2.44 LSB at tt (model)
+     - The ideal modulator alone gives 2.36 LSB at 15 bits (1.18 LSB at 14 bits) against the
+       end-point line at OSR 256, so the row cannot be met by the analog design at this OSR. It is
+       a stretch row and gates nothing.

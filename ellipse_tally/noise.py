@@ -1,0 +1,53 @@
+"""Input-referred noise of a chopped OSR-256 result: an estimate from .noise and kT/C.
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the op-amps'
+densities come from .noise in phase 2 and the model carries them, with the sampling capacitors'
+kT/C, through the chopped decimation.
+"""
+
+import sys
+
+from . import blocks, model, parameters
+
+COUNT = 256
+KELVIN = 273.15
+
+
+def sources(figures, sampling, int2_capacitor, temperature):
+    int1, int2 = figures["int1"], figures["int2"]
+    for part in (int1, int2):
+        parameters.require(part, "white_nv", "flicker_v2", "f_unity_hz", "beta")
+    return model.NoiseSources(
+        temperature=temperature + KELVIN,
+        sampling_capacitor=sampling,
+        int1_white=int1["white_nv"] * 1e-9,
+        int1_flicker=int1["flicker_v2"],
+        int1_unity=int1["f_unity_hz"],
+        int1_beta=int1["beta"],
+        int2_capacitor=int2_capacitor,
+        int2_white=int2["white_nv"] * 1e-9,
+        int2_flicker=int2["flicker_v2"],
+        int2_unity=int2["f_unity_hz"],
+        int2_beta=int2["beta"],
+    )
+
+
+def main():
+    run = parameters.Run.from_environment()
+    coefficients, _, sampling = parameters.design()
+    figures = blocks.opamp_noise(run.folder / "noise", run.header, run.netlist)
+    estimate = model.noise(sources(figures, sampling, parameters.int2_sampling(), run.temperature),
+                           COUNT, coefficients)
+
+    for opamp in ("int1", "int2"):
+        for name in ("white_nv", "flicker_corner_hz", "f_unity_hz", "beta", "gain_db"):
+            print(f"{opamp}_{name} = {figures[opamp][name]:.6g}")
+    for name, value in estimate.items():
+        if name != "total":
+            print(f"{name}_uvrms = {value * 1e6:.4f}")
+    print(f"uvrms = {estimate['total'] * 1e6:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

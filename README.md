@@ -37,8 +37,7 @@ of every configuration in `.ci/run` on a clean clone of commit 18a7fbd on 2026-1
 spec table that it leaves in build/signoff/ellipse_tally/spec/table.md), at the four corners of
 the specification (tt 1.8 V 27 C, ss_cold 1.62 V -10 C, ss_hot 1.62 V 70 C, ff_hot 1.98 V 70 C)
 and, where a row asks for it, 30 mismatch samples. The worst value is given. CI runs every row
-again on each landing. The model and logic rows wait for the model and the sequencer and stand
-in `signoff/pending`.
+again on each landing.
 
 | row | limit | value | from |
 |---|---|---|---|
@@ -68,8 +67,26 @@ in `signoff/pending`.
 | reset_cm (project row) | at most 50 mV | 19.3 mV (ss_cold) | extracted Int1 |
 | int1_offset (printed, ss_hot) | none | 0.30 to 4.5 mV unchopped over 30 samples | extracted Int1 |
 | chop_residual (printed, ss_hot) | none | 0.025 to 2.2 uV over 30 samples, near the bench's numerical floor of about 1 uV | extracted Int1 |
-| model_match, gain_trimmed, gain_pretrim, offset_chopped, offset_unchopped, noise, inl14, inl15_stretch | see the specification | not built yet | model |
-| seq_bench, seq_bench_cases, seq_reset, seq_route, seq_setup_slow, seq_hold_slow, seq_setup_fast, seq_hold_fast | see the specification | not built yet | logic |
+
+The model and logic rows, and the conversion with et_seq in the loop, come from single benches
+run with `signoff sim` on the working tree of this landing on 2026-12-23 (named below), before
+the CI run that lands it:
+
+| row | limit | value | from |
+|---|---|---|---|
+| model_match (tt) | at most 0.1% FS | 0: the model's chopped OSR-64 word of +0.7 FS is 2826, as the transistors' (conv at tt) | model against extracted Int1 |
+| conv_seq (project row, tt) | 0 | 0: S from et_seq is 2826, the Python decimation of the same D trace (conv at tt) | logic in the transistor run |
+| conv_tt, conv_p07, supply_current with et_seq (tt, +0.7 FS) | as above | 0.0496% FS (codes 1412 and -1414), 303 uA (conv at tt) | extracted Int1 |
+| gain_trimmed | at most 0.05% FS | 0.0206% FS (tt, 30 samples); 0.0181% FS (ss_hot, 2 samples) (trim at tt and ss_hot) | model |
+| gain_pretrim (printed) | none | 0.0195 to 0.0206% FS (tt, 30 samples); every die stays at code 16 | model |
+| offset_chopped (ss_hot, 30 samples) | at most 50 uV | 2.19 uV (sample 12); 0.025 uV at least (offset at ss_hot) | model |
+| offset_unchopped (printed, ss_hot) | none | 0.30 to 4.47 mV over 30 samples (offset at ss_hot) | model |
+| int1_gain_error_samples (project row, ss_hot) now from the offset bench | at most 0.03% | 0.0073% (30 samples, offset at ss_hot) | extracted Int1 |
+| noise | at most 40 uVrms | 9.80 uVrms (ff_hot), 9.21 at tt, an estimate (noise at 4 corners) | model |
+| inl14 | at most 2 LSB | 1.22 LSB (tt); 0.97 to 1.22 over the 4 corners (inl at 4 corners) | model |
+| inl15_stretch | at most 1 LSB | 2.44 LSB (tt), missed; quantisation alone gives 1.18 LSB14 (inl at 4 corners) | model |
+| seq_bench, seq_bench_cases, seq_reset | 0; at least 20; 0 | 0 failures in 23 conversions, 0 unknown outputs (seq_bench) | logic, Icarus |
+| seq_route, seq_setup_slow, seq_hold_slow, seq_setup_fast, seq_hold_fast | 0; at least 0 ns | 0 routing violations; setup slack 7.09 ns (slow) and 8.80 ns (fast), hold slack 1.21 ns (slow) and 0.22 ns (fast), 5% derate (seq_flow) | logic, OpenROAD on sky130hd |
 
 The two drawn cells pass their own analog configurations (signoff/et_int1_ota.toml and
 signoff/et_int1_sc.toml: DRC with the kit's KLayout deck and Magic, LVS, extraction), with a
@@ -109,6 +126,7 @@ entry "Bias current across corners" of the design notes.
 | et_adder | xschem | passive adder, 60 : 90 : 160 fF, reset every cycle |
 | et_comp | xschem | PMOS-input StrongARM latch, buffered outputs, gated set-reset latch |
 | et_clkgen | xschem | non-overlapping phases from kit standard cells and RC delays, DAC gating |
+| et_seq | SystemVerilog | sequencer: power-up reset, START, OSR_SEL latched at START, RST and CHOP, second-order cascaded-integrator decimation, S = D(+) - D(-) (rtl/et_seq.sv; testbench tb/et_seq_tb.sv) |
 | et_int1, et_int2, et_adc | SPICE | the integrators and the macro, with estimated wire loads (between the two drawn cells for et_int1) |
 
 Macro ports (et_adc): VDDA VDDD VSS INP INN REFP REFN CLK RST CHOP TRIM0 to TRIM4 D.
@@ -117,17 +135,20 @@ Macro ports (et_adc): VDDA VDDD VSS INP INN REFP REFN CLK RST CHOP TRIM0 to TRIM
 
 Two commands do the set-up and the run:
 
-    make          # netlists the schematics, draws Int1 and runs one chopped OSR-64 conversion of -0.5, 0 and +0.7 FS at tt
+    make          # netlists the schematics, draws Int1 and runs one chopped OSR-64 conversion of -0.5, 0 and +0.7 FS at tt, with et_seq in the loop
     make test     # what CI runs: builds from source, runs signoff on every configuration in signoff/, runs pytest
 
-`make` passes while model_match has no value, as long as every other row of the conversion bench
-was measured and met. `make layout` draws the two Int1 cells into build/layout, `make figures`
+`python3 -m ellipse_tally.trim CODES` runs the trim procedure on a file of measured chopped
+codes (one conversion a line: code, input in volts, S) and prints the gain error and the code to
+program. `make layout` draws the two Int1 cells into build/layout, `make figures`
 draws the committed layout pictures in doc/figures again from them, `make coefficients` checks
 the loop coefficients with the ideal model, and `make crossings` runs each block's shortest bench
 at the crossings of the specification's ranges (outside CI).
 
-The project needs the SKY130 kit at `$PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout
-(with its Python module in `$PYTHON_EXE` for the pictures), Python 3 with NumPy and pytest, and
+The project needs the SKY130 kit at `$PDK_ROOT`, ngspice (with its d_cosim code model for
+Icarus), Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`, xschem,
+Magic, Netgen, KLayout (with its Python module in `$PYTHON_EXE` for the pictures), Python 3 with
+NumPy and pytest (matplotlib for `make datasheet`), and
 `signoff`, the sign-off command installed on the design machines. `signoff run
 signoff/ellipse_tally.toml` judges every row of the specification; only a run whose last line is
 SIGNOFF PASS is signed off. Rows not met yet, and parts not built yet, are listed with their
@@ -135,7 +156,8 @@ reasons in `signoff/pending`, which CI prints.
 
 ## Documents
 
-The folder doc holds the design review (each failing case found in the plan and in the first
+The datasheet (doc/datasheet.rst) describes the macro's pins, timing, characteristics and trim
+procedure. The folder doc also holds the design review (each failing case found in the plan and in the first
 circuit, its fix and the run that covers it), the design notes (design failures met, with cause
 and fix, and the recorded run times), the record of the crossings of the operating ranges, the
 check of the loop coefficients with the ideal model, and the layout pictures.
