@@ -8,7 +8,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: all netlist layout figures conv test signoff pytest coefficients crossings clean $(RUNS)
+.PHONY: all netlist layout figures conv test signoff pytest coefficients crossings datasheet clean $(RUNS)
 
 all: conv
 
@@ -52,6 +52,12 @@ $(RUNS): signoff-%:
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# the datasheet's plots, outside CI: int1_ac and inl at tt and trim at every corner with 30 samples,
+# run into build/datasheet (about 9 minutes on four cores) and drawn into doc/figures
+datasheet: netlist layout
+	$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install matplotlib
+	$(PYTHON) doc/plots.py
 
 # the crossings of the ranges, outside CI; every result goes to doc/crossings.rst
 crossings: netlist layout

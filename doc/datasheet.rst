@@ -74,7 +74,8 @@ et_adc, the analog macro:
      - Comparator decision of the cycle, high for d = +1. It is latched at the fall of phase 1 and
        held through phase 2 and the next phase 1.
 
-et_seq, the sequencer and decimator (one clock domain, CMOS levels of its 1.8 V supply):
+et_seq, the sequencer and decimator (one clock domain, CMOS levels of the sky130_fd_sc_hd cells'
+1.8 V supply):
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +255,7 @@ short transistor benches of the same corner and sample on the extracted Int1. Tw
 made the figures: the clean-clone CI run of commit d3e61ae (every corner, 30 mismatch samples
 where a row asks for them), and single-bench runs of ``signoff sim`` at one corner on the working
 tree of 2026-12-23. The worst value over the row's corners and samples is given, with its corner.
-A cell reading (CI) waits for the CI run of the release.
+CI runs every row again at every corner on each landing.
 
 Op-amps, bias and blocks:
 
@@ -372,13 +373,13 @@ Conversion, supply and sequencer:
      - Source
      - Run
    * - Chopped OSR-64 result against the ideal modulator (conv_tt)
-     - tt, -0.5, 0 and +0.7 FS
+     - tt, -0.5, 0 and +0.7 FS, RST and CHOP from the testbench
      - ≤ 0.1% FS
      - 0.0496% FS (-0.5 and +0.7 FS), 0 at 0 FS
      - extracted
      - CI run of commit d3e61ae
    * - Chopped OSR-64 result of +0.7 FS against the ideal modulator (conv_p07)
-     - every corner
+     - every corner, RST and CHOP from the testbench
      - ≤ 0.1% FS
      - 0.0496% FS at every corner
      - extracted
@@ -390,31 +391,31 @@ Conversion, supply and sequencer:
      - extracted
      - CI run of commit d3e61ae
    * - Model against transistors, chopped OSR-64 code of +0.7 FS (model_match)
-     - every corner
+     - tt (CI runs every corner)
      - ≤ 0.1% FS
-     - (CI)
+     - 0: the model's word 2826 equals the transistors'
      - model and extracted
-     - (CI)
+     - signoff sim at tt, working tree of 2026-12-23
    * - S of et_seq against the Python decimation of the same D trace (conv_seq)
-     - every corner, +0.7 FS
+     - tt, +0.7 FS (CI runs every corner)
      - 0
-     - (CI)
+     - 0: S = 2826 from et_seq and from the Python decimation
      - logic in the extracted run
-     - (CI)
+     - signoff sim at tt, working tree of 2026-12-23
    * - Sequencer bench: mismatching results, cases checked, unknown outputs after reset
        (seq_bench, seq_bench_cases, seq_reset)
      - Icarus
      - 0, ≥ 20, 0
-     - (CI)
+     - 0 failures, 23 conversions, 0 unknown outputs
      - logic
-     - (CI)
+     - signoff sim at tt, working tree of 2026-12-23
    * - Sequencer flow: routing violations, setup and hold slack at slow and fast corners with a
        5% derate (seq_route, seq_setup_slow, seq_hold_slow, seq_setup_fast, seq_hold_fast)
      - OpenROAD, sky130hd
      - 0, ≥ 0 ns
-     - (CI)
+     - 0 violations; setup 7.09 ns (slow), 8.80 ns (fast); hold 1.21 ns (slow), 0.22 ns (fast)
      - logic
-     - (CI)
+     - signoff sim at tt, working tree of 2026-12-23
 
 Gain and trim:
 
@@ -431,15 +432,15 @@ Gain and trim:
    * - Gain error after one trim at 1.8 V and 27 C (gain_trimmed)
      - every corner, 30 samples
      - ≤ 0.05% FS
-     - (CI). At tt 0.0206% FS (sample 26).
+     - 0.0229% FS (ff_hot, sample 26), 0.0206% FS at tt
      - model
-     - (CI). tt: signoff sim at tt, working tree of 2026-12-23
+     - signoff sim at each corner, working tree of 2026-12-23
    * - Gain error before trim, code 16, printed (gain_pretrim)
      - every corner, 30 samples
      - none
-     - (CI). At tt 0.0195 to 0.0206% FS.
+     - 0.0173 to 0.0229% FS
      - model
-     - (CI). tt: signoff sim at tt, working tree of 2026-12-23
+     - signoff sim at each corner, working tree of 2026-12-23
    * - Int1 gain before trim against REFP - REFN at the sources (int1_gain_error)
      - every corner
      - ≤ 0.03%
@@ -492,15 +493,15 @@ Offset, noise and linearity:
    * - Chopped offset, unquantised transfer at zero input (offset_chopped)
      - ss_hot, 30 samples
      - ≤ 50 uV
-     - (CI). Nominal (no mismatch) 0.39 uV.
+     - 2.19 uV (sample 12)
      - model
-     - (CI). Nominal: signoff sim at ss_hot, working tree of 2026-12-23
+     - signoff sim at ss_hot with 30 samples, working tree of 2026-12-23
    * - Unchopped offset, printed (offset_unchopped)
      - ss_hot, 30 samples
      - none
-     - (CI). Nominal 92.8 uV.
+     - 0.30 to 4.47 mV
      - model
-     - (CI). Nominal: signoff sim at ss_hot, working tree of 2026-12-23
+     - signoff sim at ss_hot with 30 samples, working tree of 2026-12-23
    * - Int1 input-referred offset, unchopped, printed (int1_offset)
      - ss_hot, 30 samples
      - none
@@ -516,21 +517,21 @@ Offset, noise and linearity:
    * - Input-referred noise of a chopped OSR-256 result, an estimate from .noise and kT/C (noise)
      - every corner
      - ≤ 40 uVrms
-     - (CI). At tt 9.2 uVrms (estimate).
+     - 9.80 uVrms (ff_hot), an estimate; 9.21 at tt
      - model
-     - (CI). tt: signoff sim at tt, working tree of 2026-12-23
+     - signoff sim at every corner, working tree of 2026-12-23
    * - INL at 14 bits over ±0.9 FS, OSR 256, LSB = FS/2^13 (inl14)
      - every corner
      - ≤ 2 LSB
-     - (CI). At tt 1.22 LSB.
+     - 1.22 LSB (tt); 0.97 at ss_hot
      - model
-     - (CI). tt: signoff sim at tt, working tree of 2026-12-23
+     - signoff sim at every corner, working tree of 2026-12-23
    * - INL at 15 bits, stretch (inl15_stretch)
      - every corner
      - ≤ 1 LSB
-     - (CI). At tt 2.44 LSB, unmet.
+     - 2.44 LSB (tt), unmet
      - model
-     - (CI). tt: signoff sim at tt, working tree of 2026-12-23
+     - signoff sim at every corner, working tree of 2026-12-23
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices make no
 noise in a transient, so the op-amps' densities come from .noise in phase 2 and the model carries
@@ -571,7 +572,7 @@ The gain is trimmed once, in production test at 1.8 V and 27 C, by the procedure
 
 ``python3 -m ellipse_tally.trim FILE`` reads one conversion a line (trim code, input in volts, S)
 and prints gain_err_pct and code. The spread of the inputs averages the quantisation pattern of
-the chopped result, which would otherwise leave up to 0.011% in the fitted gain.
+the chopped result out of the fitted gain.
 
 The array moves the converter gain from code 16 by -0.80% at code 0 and by +0.77% at code 31 at the
 worst corner, in steps of 0.049% to 0.055% (trim_low, trim_high and the step rows above). The
@@ -579,8 +580,8 @@ procedure returns a code for a fitted gain error from -15.5 s to +16.5 s (-0.84%
 the unrounded code lies between -0.5 and 31.5. Outside that range it returns no code, prints the
 code that would be needed and exits with status 1, and the part must be rejected. Note that a
 gain error beyond the array's own span but inside the procedure's range gets an end code, and
-its residual error can then exceed 0.05% FS. The dice simulated so far need no trim at all (the
-pre-trim error is 0.02% at tt, under half a step).
+its residual error can then exceed 0.05% FS. Every one of the 30 mismatch samples keeps code 16
+at every corner, because its error before trim (0.017% to 0.023%) is under half a step.
 
 .. figure:: figures/trim_transfer.png
    :width: 700
@@ -588,7 +589,7 @@ pre-trim error is 0.02% at tt, under half a step).
    Converter gain change from code 16 against trim code, and the step between adjacent codes
    with the limits of trim_step_min and trim_step_max, from the printed bit weights of the first
    mismatch sample at each corner (trim, signoff sim at each corner with 30 samples, working tree
-   of 2026-12-23, drawn by ``make datasheet``).
+   of 2026-12-23, drawn by ``make datasheet``). The ss_cold and ss_hot curves coincide.
 
 .. figure:: figures/trim_gain_error.png
    :width: 700
@@ -613,8 +614,8 @@ with fs = 1 MHz and Cs = 1 pF, which is 0.45 uA at zero input and 0.09 uA at 0.9
 flows through both 50 Ohm lines lowers REFP - REFN by 100 uV and raises the gain by 0.011%. The
 trim bench reads 38 uV of drop at tt from the divider alone. The part of the current that follows
 u^2 adds a cubic term to the transfer, which the INL figures include for 50 Ohm and which grows in
-proportion to the reference impedance. The input's 5 kOhm settles within the 485 ns of phase 1 to
-5 uV, and a higher input impedance leaves a settling error that grows with it.
+proportion to the reference impedance. A higher input impedance slows the input's settling in
+phase 1, which the figures do not cover.
 
 Rows not met
 ------------
@@ -630,5 +631,5 @@ Rows not met
      - ≤ 1 LSB at 15 bits
      - 2.44 LSB at tt (model)
      - The ideal modulator alone gives 2.36 LSB at 15 bits (1.18 LSB at 14 bits) against the
-       end-point line at OSR 256, so the row cannot be met by the analog design at this OSR. It is
-       a stretch row and gates nothing.
+       end-point line at OSR 256, so the quantisation of the loop, not the analog blocks, sets the
+       figure. It is a stretch row and gates nothing.

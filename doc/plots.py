@@ -218,7 +218,7 @@ def plot_trim(runs, path):
     for axis in (top, bottom):
         axis.grid(True, color="0.9", linewidth=0.5)
     save(figure, path)
-    return sources
+    return ", ".join(str(source) for source in sources)
 
 
 # gain error before and after trim
@@ -257,7 +257,7 @@ def plot_gain_errors(runs, path):
         axis.set_xlabel("mismatch sample")
         axis.set_ylim(0, top)
         axis.grid(True, color="0.9", linewidth=0.5)
-    right.legend(fontsize=8, loc="lower right")
+    right.legend(fontsize=8, loc="center", ncol=2)
     save(figure, path)
     return ", ".join(f"{Path(run) / 'spec' / 'values.csv'} ({corner}, {len(samples)} samples)"
                      for (corner, run), (samples, _, _) in zip(runs.items(), errors.values()))
@@ -299,7 +299,8 @@ def trim_runs(folders, build, corners):
         for corner in corners_here:
             runs[corner] = folder
     if folders:
-        return dict(sorted(runs.items(), key=lambda item: CORNERS.index(item[0]) if item[0] in CORNERS else len(CORNERS)))
+        order = [*CORNERS, *sorted(set(runs) - set(CORNERS))]
+        return {corner: runs[corner] for corner in order if corner in runs}
     for corner in corners:
         runs[corner] = simulate("trim", corner, build / f"trim_{corner}", "-j", str(TRIM_JOBS),
                                 "--samples", str(SAMPLES))
@@ -307,7 +308,8 @@ def trim_runs(folders, build, corners):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the datasheet's plots; run the benches whose folders are not given.")
+    parser = argparse.ArgumentParser(
+        description="Draw the datasheet's plots, running each bench whose folder is not given.")
     parser.add_argument("--int1-ac", type=Path, help="a run folder of int1_ac at tt")
     parser.add_argument("--inl", type=Path, help="a run folder of inl at tt")
     parser.add_argument("--trim", type=Path, action="append", default=[],

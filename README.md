@@ -140,7 +140,7 @@ Two commands do the set-up and the run:
 
 `python3 -m ellipse_tally.trim CODES` runs the trim procedure on a file of measured chopped
 codes (one conversion a line: code, input in volts, S) and prints the gain error and the code to
-program. `make layout` draws the two Int1 cells into build/layout, `make figures`
+program. `make datasheet` runs int1_ac and inl at tt and the trim bench at every corner into build/datasheet and draws the datasheet's plots in doc/figures (outside CI). `make layout` draws the two Int1 cells into build/layout, `make figures`
 draws the committed layout pictures in doc/figures again from them, `make coefficients` checks
 the loop coefficients with the ideal model, and `make crossings` runs each block's shortest bench
 at the crossings of the specification's ranges (outside CI).
