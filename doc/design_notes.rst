@@ -505,3 +505,11 @@ Model fault aimed at the chopped offset
    designer could make moves those rows past their limits, so the model's planted fault is a
    chopper slip aimed at offset_chopped (30 runs): the PMOS body of one chopper gate on VSS.
    Applied by hand to a sample at ss_hot it gave 71 mV of chopped offset.
+
+Flow script under make test
+   The clean-clone CI run of commit 9d9b660 (2026-12-23) failed only at seq_flow: the stock
+   flow stopped with "No rule to make target 2_1_floorplan.sdc". ``make signoff`` runs the
+   configurations with ``make -O -j``, and its MAKEFLAGS reached the flow's own make, whose
+   targets then raced. flow/et_seq.sh now drops MAKEFLAGS, MFLAGS and MAKELEVEL before it calls
+   the flow. Every other row of that run was met, the three planted faults were caught, and the
+   run took 35 min 2 s, over CI's 30-minute aim.

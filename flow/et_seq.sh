@@ -9,6 +9,10 @@ out=$(cd "$out" && pwd)
 work=$out/orfs
 liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
+# a make above this script (make test) passes its job server and -j down, and the stock flow's
+# targets then race (no rule for 2_1_floorplan.sdc), so its flags are dropped here
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 # the flow's tools write beside their working folder, so it runs inside the output folder
 (cd "$work" && make -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" NUM_CORES=2 finish) > "$out/flow.log" 2>&1 || { tail -30 "$out/flow.log"; exit 1; }
