@@ -25,8 +25,6 @@ REFP, REFN = 1.35, 0.45
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/et_int1.spice", "spice/et_int2.spice", "spice/et_adc.spice"]
 OTA = "xadc.xint1.xota"
-SEQUENCER_NODES = {"clk": "clk", "por_n": "por_n", "start": "start", "osr_sel": "osr_sel", "d": "d", "rst": "rst",
-                   "chop": "chop", "busy": "busy", "done": "done"}
 
 
 @dataclass(frozen=True)
@@ -74,7 +72,7 @@ def deck(timing, vin_fs, header, netlist, program, code=16):
     trim = "\n".join(f"vtrim{bit} trim{bit} 0 {high if code >> bit & 1 else 0}" for bit in range(5))
     levels = "\n".join(f'.include "{ROOT / level}"' for level in LEVELS)
     outputs = " ".join(f"v({node})" for node in ("d", "rst", "chop"))
-    probes = cosim.probes(timing.probe, SEQUENCER_NODES)
+    probes = cosim.probes(timing.probe)
     return f"""* chopped conversion with et_seq in the loop, vin = {vin_fs} FS
 .include "{header}"
 .include "{netlist}"
@@ -104,13 +102,13 @@ vosr osr_sel 0 0
 
 xadc vdda vddd 0 inp inn refp refn clk rst chop trim0 trim1 trim2 trim3 trim4 d et_adc
 
-{cosim.lines(program, SEQUENCER_NODES)}
+{cosim.lines(program)}
 * the SC CMFB node is held at its continuous-time equivalent through the operating point and let
 * go inside the power-up reset
 {ngspice.cmfb_release(OTA, "xadc.v1p", "xadc.v1n", "xadc.vcmo")}
 * KLU cut the run time of a conversion by 28% with the same codes; no .noise runs here
 .options klu
-.save {outputs} i(vdda) {' '.join(f'v({node})' for node in cosim.OUTPUTS)}
+.save v(d) i(vdda) {' '.join(f'v({node})' for node in cosim.OUTPUTS)}
 .tran 10n {timing.stop:.12g} 0 50n
 .control
 set wr_singlescale
