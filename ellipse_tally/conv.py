@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cosim, model, ngspice, parameters
-from .decimate import chopped, coi2, estimate
+from .decimate import chopped, coi2, estimate, full_scale_sum
 from .modulator import chopped_result
 
 FULL_SCALE = 0.9
@@ -25,6 +25,7 @@ REFP, REFN = 1.35, 0.45
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/et_int1.spice", "spice/et_int2.spice", "spice/et_adc.spice"]
 OTA = "xadc.xint1.xota"
+RESIDUE = ("xadc.v2p", "xadc.v2n")
 
 
 @dataclass(frozen=True)
@@ -72,6 +73,7 @@ def deck(timing, vin_fs, header, netlist, program, code=16):
     trim = "\n".join(f"vtrim{bit} trim{bit} 0 {high if code >> bit & 1 else 0}" for bit in range(5))
     levels = "\n".join(f'.include "{ROOT / level}"' for level in LEVELS)
     outputs = " ".join(f"v({node})" for node in ("d", "rst", "chop"))
+    residue = " ".join(f"v({node})" for node in RESIDUE)
     probes = cosim.probes(timing.probe)
     return f"""* chopped conversion with et_seq in the loop, vin = {vin_fs} FS
 .include "{header}"
@@ -108,13 +110,13 @@ xadc vdda vddd 0 inp inn refp refn clk rst chop trim0 trim1 trim2 trim3 trim4 d 
 {ngspice.cmfb_release(OTA, "xadc.v1p", "xadc.v1n", "xadc.vcmo")}
 * KLU cut the run time of a conversion by 28% with the same codes; no .noise runs here
 .options klu
-.save v(d) i(vdda) {' '.join(f'v({node})' for node in cosim.OUTPUTS)}
+.save v(d) i(vdda) {residue} {' '.join(f'v({node})' for node in cosim.OUTPUTS)}
 .tran 10n {timing.stop:.12g} 0 50n
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata conv.dat {outputs} i(vdda)
+wrdata conv.dat {outputs} i(vdda) {residue}
 {probes}.endc
 .end
 """
@@ -167,6 +169,21 @@ def halves(data, timing, threshold):
     return result
 
 
+def residue(data, timing, fall):
+    """Int2's differential output at the end of the last integration of the half that RST's fall
+    at fall starts: the phase 2 of decision count - 1, just before the CLK rise that reads it."""
+    cycle = int(round((fall - timing.first_rise) / timing.period))
+    instant = timing.rise(cycle + timing.count) - 0.02 * timing.period
+    return float(np.interp(instant, data[:, 0], data[:, 5] - data[:, 6]))
+
+
+def unquantised(plain, swapped, residues, count, coefficients):
+    """The chopped result with Int2's residue of each half added back, as model.Chopped.analog."""
+    scale = coefficients.c1 * coefficients.c2 * full_scale_sum(count)
+    vref = coefficients.vref
+    return (estimate(plain, vref) + residues[0] / scale - estimate(swapped, vref) - residues[1] / scale) / 2
+
+
 def main():
     run = parameters.Run.from_environment()
     vin_fs = float(os.environ["SIGNOFF_VIN_FS"])
@@ -182,9 +199,10 @@ def main():
     jobs = {"conversion": conversion} | parameters.loop_benches(run)
     results = parameters.side_by_side(jobs)
     data = np.loadtxt(path.parent / "conv.dat", skiprows=1)
-    if data.ndim != 2 or data.shape[1] < 5:
+    if data.ndim != 2 or data.shape[1] < 7:
         raise RuntimeError("conv.dat holds no waveform")
-    (plain, first, _), (swapped, _, last) = halves(data, timing, vddd / 2)
+    (plain, first, _), (swapped, second, last) = halves(data, timing, vddd / 2)
+    residues = [residue(data, timing, fall) for fall in (first, second)]
 
     outputs = cosim.result(results["conversion"], vddd)
     if outputs["done"] != 1 or outputs["busy"] != 0:
@@ -197,6 +215,8 @@ def main():
 
     errors = parameters.loop_errors(results, sampling, coefficients)
     predicted = model.chopped(vin_fs * FULL_SCALE, timing.count, coefficients, errors)
+    analog = unquantised(plain, swapped, residues, timing.count, coefficients)
+    ideal_analog = model.chopped(vin_fs * FULL_SCALE, timing.count, coefficients).analog[0]
 
     window = (data[:, 0] >= first) & (data[:, 0] <= last)
     current = -np.trapezoid(data[window, 4], data[window, 0]) / (data[window, 0][-1] - data[window, 0][0])
@@ -216,6 +236,13 @@ def main():
     print(f"c2 = {coefficients.c2:.6f}")
     print(f"err_pct_fs = {abs(measured - ideal) / FULL_SCALE * 100:.6f}")
     print(f"model_diff_pct_fs = {abs(predicted.result[0] - measured) / FULL_SCALE * 100:.6f}")
+    print(f"v2_end_plain_v = {residues[0]:.9f}")
+    print(f"v2_end_swapped_v = {residues[1]:.9f}")
+    print(f"analog_v = {analog:.9f}")
+    print(f"model_analog_v = {predicted.analog[0]:.9f}")
+    print(f"ideal_analog_v = {ideal_analog:.9f}")
+    print(f"model_diff_uv = {abs(predicted.analog[0] - analog) * 1e6:.3f}")
+    print(f"ideal_diff_uv = {abs(ideal_analog - analog) * 1e6:.3f}")
     print(f"idda_ua = {current * 1e6:.3f}")
     return 0
 

@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from ellipse_tally.conv import Timing, crossings, decisions, deck, halves
+from ellipse_tally import model
+from ellipse_tally.conv import Timing, crossings, decisions, deck, halves, residue, unquantised
+from ellipse_tally.modulator import Coefficients
 
 TIMING = Timing(count=4)
 HIGH = 1.8
@@ -19,7 +21,7 @@ def waveforms(timing, d_of_cycle, falls=(15, 22), chop_at=20.0, end=None):
     chop = np.where(time > chop_at * timing.period, HIGH, 0.0)
     cycle = np.floor((time - timing.first_rise - 0.5 * timing.period) / timing.period).astype(int)
     d = np.array([HIGH if d_of_cycle(n) > 0 else 0.0 for n in cycle])
-    return np.column_stack([time, d, rst, chop, np.zeros_like(time)])
+    return np.column_stack([time, d, rst, chop, np.zeros_like(time), np.zeros_like(time), np.zeros_like(time)])
 
 
 def test_decisions_follow_each_fall_of_reset():
@@ -95,3 +97,29 @@ def test_level_between_the_rails_fails():
     level = np.full_like(time, 0.85)
     with pytest.raises(RuntimeError):
         decisions(time, level, np.array([0.5e-6]), 0.9)
+
+
+def test_residue_is_read_at_the_end_of_the_last_integration():
+    data = waveforms(TIMING, lambda n: 1)
+    time = data[:, 0]
+    # v2p steps by 10 mV at every CLK fall (start of phase 2), v2n stays at zero
+    data[:, 5] = 0.01 * np.floor((time - TIMING.first_rise + 0.5 * TIMING.period) / TIMING.period)
+    (_, first, _), (_, second, _) = halves(data, TIMING, HIGH / 2)
+    # the last integration of the half released at the rise of cycle 15 is the phase 2 of cycle 18
+    assert residue(data, TIMING, first) == pytest.approx(0.01 * 19)
+    assert residue(data, TIMING, second) == pytest.approx(0.01 * 26)
+    data[:, 6] = 0.5
+    assert residue(data, TIMING, first) == pytest.approx(0.01 * 19 - 0.5)
+
+
+def test_unquantised_result_matches_the_model_analog():
+    k = Coefficients()
+    u = 0.63
+    result = model.chopped(u, 64, k)
+    residues = (result.plain.v2[0, -1], result.swapped.v2[0, -1])
+    value = unquantised(result.plain.bits[0], result.swapped.bits[0], residues, 64, k)
+    assert value == pytest.approx(u, abs=1e-12)
+    assert value == pytest.approx(result.analog[0], abs=1e-12)
+    # swapping the residues moves the result by their difference over c1 c2 N (N - 1) / 2
+    swapped = unquantised(result.plain.bits[0], result.swapped.bits[0], residues[::-1], 64, k)
+    assert swapped - value == pytest.approx((residues[1] - residues[0]) / (k.c1 * k.c2 * 64 * 63 / 2))
