@@ -11,8 +11,10 @@ hold an output v (v / A for a linear op-amp), the charge on each integrating cap
 where u' is the input after the chopper (u, or -u with CHOP high), g Int1's gain before trim at
 code 16, o the input-referred offset of the chopper state, q(code) the DAC charge of the trim code
 against code 16, p1 and p2 the summing nodes' parasitic capacitance against each sampling
-capacitor, and Vr' the reference difference less the drop of the mean reference current in the
-source impedance. The decimated and the analog results of one half are
+capacitor, and Vr' the reference difference at the sources (its own error included) less the drop
+of the mean reference current in a decoupled reference's source impedance. The references of the
+testbenches have no decoupling and settle within each phase 2, so there that impedance is zero.
+The decimated and the analog results of one half are
 
     u_hat   = Vr D / (N (N-1) / 2),   D = sum (N-1-n) d[n]
     u_an    = u_hat + v2[N] / (c1 c2 N (N-1) / 2)
@@ -61,6 +63,12 @@ class Swing:
         if not output[0] < 0 < output[-1]:
             raise ParameterError("a swing must span zero output")
 
+        # the tables are read at every step of every half, so they are built once here
+        sense = 1.0 if error[-1] > error[0] else -1.0
+        low = (error[1] - error[0]) / (output[1] - output[0])
+        high = (error[-1] - error[-2]) / (output[-1] - output[-2])
+        object.__setattr__(self, "_table", (output, error, sense, low, high, not np.any(error)))
+
     @classmethod
     def linear(cls, gain, span=1.0):
         if not gain > 0:
@@ -70,10 +78,9 @@ class Swing:
 
     def __call__(self, v):
         """The input needed, signed as the output, so that it always lowers the charge moved."""
-        output, error = np.asarray(self.output), np.asarray(self.error)
-        sense = 1.0 if np.interp(output[-1], output, error) > np.interp(output[0], output, error) else -1.0
-        low = (error[1] - error[0]) / (output[1] - output[0])
-        high = (error[-1] - error[-2]) / (output[-1] - output[-2])
+        output, error, sense, low, high, flat = self._table
+        if flat:
+            return np.zeros_like(np.asarray(v, dtype=float))
         value = np.interp(v, output, error)
         value = np.where(v < output[0], error[0] + low * (v - output[0]), value)
         value = np.where(v > output[-1], error[-1] + high * (v - output[-1]), value)
@@ -104,7 +111,8 @@ class Errors:
     int2: Swing = IDEAL_SWING            # Int2's op-amp
     int2_parasitic: float = 0.0          # Int2's summing node against Cs2
     comparator_offset: float = 0.0       # comparator offset, referred to y, V
-    reference_impedance: float = 0.0     # source impedance of each reference line, Ohm
+    reference_error: float = 0.0         # REFP - REFN at the sources against its nominal, relative
+    reference_impedance: float = 0.0     # source impedance of a decoupled reference line, Ohm
     sampling_capacitor: float = 1e-12    # Cs per side, F
     clock: float = 1e6                   # Hz
     gain_input: float = 0.7 * FULL_SCALE  # input at which gain was measured, V
@@ -184,7 +192,7 @@ def half(u, count, k=Coefficients(), errors=Errors(), chop=0, code=16):
     if errors.trim_weights is None and code != 16:
         raise ParameterError("a trim code other than 16 needs the array's weights")
     q = 1.0 if errors.trim_weights is None else dac_charge(code, errors.trim_weights)
-    vref = k.vref - (reference_drop(u, k, errors) - reference_drop(errors.gain_input, k, errors))
+    vref = k.vref * (1 + errors.reference_error) - (reference_drop(u, k, errors) - reference_drop(errors.gain_input, k, errors))
     offset = errors.offset(chop)
     load1 = 1 + k.c1 + errors.int1_parasitic
     load2 = 1 + k.c2 + errors.int2_parasitic

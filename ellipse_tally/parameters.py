@@ -14,7 +14,6 @@ import numpy as np
 from . import caps, model
 
 ROOT = Path(__file__).resolve().parent.parent
-REFERENCE_IMPEDANCE = 50.0
 
 
 @dataclass(frozen=True)
@@ -85,7 +84,7 @@ def from_chop(figures):
 
 def errors(sampling, **parts):
     """model.Errors from the dicts that the from_* functions give; a later part wins."""
-    values = {"reference_impedance": REFERENCE_IMPEDANCE, "sampling_capacitor": sampling}
+    values = {"sampling_capacitor": sampling}
     for part in parts.values():
         values.update(part)
     return model.Errors(**values)

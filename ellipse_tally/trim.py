@@ -1,16 +1,19 @@
-"""Production gain trim: chopped OSR-256 conversions around +0.7 FS and -0.7 FS at code 16, the
-fitted gain, and the trim code nearest unity gain.
+"""Production gain trim: chopped OSR-256 conversions around +0.7 FS and -0.7 FS at code 16 and
+again at code 0, the fitted gain at each, the die's own trim step, and the code nearest unity gain.
 
 The gain is fitted from the chopped words alone, u_hat = Vr S / (N (N-1)), as the difference of
 the two sides' mean results over the difference of their mean inputs, and is divided by the ideal
 converter's gain at OSR 256 measured the same way. A code c scales the DAC charge by
-1 + (16 - c) s, with s the design's trim step, so the gain at code c is G16 / (1 + (16 - c) s).
+1 + (16 - c) s, so the gain at code c is G16 / (1 + (16 - c) s). The drawn array's unit differs
+from the schematic's, so s is taken from the two fits of the same die, never from the design.
 
 A file of measured conversions holds one conversion a line: the trim code, the differential input
-in volts and the chopped sum S, separated by blanks. Lines starting with # are comments.
+in volts and the chopped sum S, separated by blanks. Lines starting with # are comments. It must
+hold conversions at two trim codes.
 """
 
 import argparse
+import functools
 import math
 import sys
 from dataclasses import dataclass
@@ -23,6 +26,9 @@ from . import caps, model
 ROOT = Path(__file__).resolve().parent.parent
 OSR = 256
 CODE = 16
+# the second fit sits far from code 16, since a second fit at the first pick gives no step when
+# that pick is 16
+SECOND_CODE = 0
 CODES = 1 << model.TRIM_BITS
 LEVEL = 0.7 * model.FULL_SCALE
 WORD_LIMIT = 1 << 17
@@ -75,6 +81,7 @@ def slope(inputs, sums, vref):
             / (inputs[positive].mean() - inputs[negative].mean()))
 
 
+@functools.lru_cache(maxsize=8)
 def ideal_gain(k):
     """The per-OSR gain constant: the ideal modulator's fitted gain at OSR 256."""
     inputs = trim_inputs(REFERENCE_SPREAD, REFERENCE_CONVERSIONS)
@@ -109,29 +116,49 @@ class Trim:
 
 
 def choose(gain, step):
-    if not step > 0 or not math.isfinite(gain) or gain <= 0:
+    if not step > 0 or not math.isfinite(step) or not math.isfinite(gain) or gain <= 0:
         raise TrimError(f"cannot trim a gain of {gain} with a step of {step}")
     return Trim(gain, CODE - (gain - 1) / step, step)
 
 
-def fit(codes, inputs, sums, k, step):
-    """The trim from conversions that share one trim code."""
-    codes = np.asarray(codes)
+def measured_gain(inputs, sums, k):
+    """Gain of conversions at one code against the ideal converter's."""
+    return slope(inputs, check_words(sums, len(sums)), k.vref) / ideal_gain(k)
+
+
+def die_step(gains):
+    """(gain at code 16, step) from the gains {code: gain} of two codes.
+
+    G(c) (1 + (16 - c) s) is the same for both codes, which fixes s.
+    """
+    if len(gains) != 2:
+        raise TrimError(f"conversions at {len(gains)} trim code(s) give no step; two codes are needed")
+    (first, gain_first), (second, gain_second) = sorted(gains.items())
+    denominator = gain_first * (CODE - first) - gain_second * (CODE - second)
+    if denominator == 0:
+        raise TrimError("the two fits give no step")
+    step = (gain_second - gain_first) / denominator
+    if not step > 0 or not math.isfinite(step):
+        raise TrimError(f"the fits at codes {first} and {second} give a step of {step:.4g}: the array does not trim")
+    return gain_first * (1 + (CODE - first) * step), step
+
+
+def fit(codes, inputs, sums, k):
+    """The trim from conversions at two trim codes."""
+    codes, inputs, sums = np.asarray(codes), np.asarray(inputs, dtype=float), np.asarray(sums)
     if codes.size == 0:
         raise TrimError("no conversions")
-    if np.any(codes != codes[0]):
-        raise TrimError(f"the conversions mix trim codes {sorted(set(codes.tolist()))}")
-    code = int(codes[0])
-    sums = check_words(sums, codes.size)
-    measured = slope(inputs, sums, k.vref) / ideal_gain(k)
-    return choose(measured * (1 + (CODE - code) * step), step)
+    if not (codes.shape == inputs.shape == sums.shape):
+        raise TrimError("codes, inputs and sums differ in length")
+    gains = {int(code): measured_gain(inputs[codes == code], sums[codes == code], k) for code in np.unique(codes)}
+    return choose(*die_step(gains))
 
 
-def trim(convert, k, step, code=CODE):
+def trim(convert, k, codes=(CODE, SECOND_CODE)):
     """The trim of a part that convert(inputs in V, code) turns into chopped sums."""
     inputs = trim_inputs()
-    sums = check_words(convert(inputs, code), inputs.size)
-    return fit(np.full(inputs.size, code), inputs, sums, k, step)
+    sums = [check_words(convert(inputs, code), inputs.size) for code in codes]
+    return fit(np.repeat(codes, inputs.size), np.tile(inputs, len(codes)), np.concatenate(sums), k)
 
 
 def model_part(k, errors):
@@ -169,9 +196,9 @@ def read_conversions(path):
     return np.array(codes), np.array(inputs), np.array(sums)
 
 
-def write_conversions(path, code, inputs, sums):
+def write_conversions(path, codes, inputs, sums):
     lines = ["# trim code, differential input (V), chopped sum S at OSR 256"]
-    lines += [f"{code} {vin:.9f} {int(word)}" for vin, word in zip(inputs, sums)]
+    lines += [f"{code} {vin:.9f} {int(word)}" for code, vin, word in zip(codes, inputs, sums)]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -179,17 +206,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Gain trim from measured chopped conversions at OSR 256.")
     parser.add_argument("conversions", help="one conversion a line: trim code, input in V, S")
     parser.add_argument("--netlists", default=ROOT / "build" / "netlist", type=Path,
-                        help="schematic netlists that give the coefficients and the trim step")
+                        help="schematic netlists that give the loop coefficients")
     arguments = parser.parse_args(argv)
     try:
         codes, inputs, sums = read_conversions(arguments.conversions)
-        k, step = caps.schematic_design(arguments.netlists)
-        result = fit(codes, inputs, sums, k, step)
+        k, _ = caps.schematic_design(arguments.netlists)
+        result = fit(codes, inputs, sums, k)
     except (TrimError, FileNotFoundError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 2
 
     print(f"gain_err_pct = {result.gain_error_pct:.5f}")
+    print(f"step_pct = {result.step * 100:.5f}")
     if not result.in_span:
         print(f"needed_code = {result.needed}")
         print(f"trim: a gain error of {result.gain_error_pct:+.4f}% needs trim code {result.needed}, "

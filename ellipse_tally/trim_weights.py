@@ -9,19 +9,26 @@ both decisions give every code; code 31 checks that.
 The converter gain is 1/(1 + t), where 1 + t is the DAC charge of both decisions together against
 its value at zero trim, so the gain change of a code from code 16 is Q(16) / Q(code) - 1.
 
-The gain before trim comes from one more held state: each Cs has its bottom plate on its input
-(P1D on) and its top plate on the summing node (P2 on), with P1 and every DAC switch off, and the
-differential input carries the AC drive. A decision step moves v1 by c1 (u - d Vr), so the input's
-output per volt against half the difference of the two decisions' output per volt of REFP is the
-gain, 1 for an ideal array. It is scaled by the sources' REFP - REFN over the pins' from the
-operating point. This static gain holds the capacitor ratios, the trim array at code 16 and the
-references' DC drop. It leaves out charge injection and settling, which the charge-transfer bench
-measures separately, and the drop from the references' switching current, which the model adds.
+The gain before trim comes from two more held states. In the first, each Cs has its bottom plate
+on its input (P1D on) and its top plate on the summing node (P2 on), with P1 and every DAC switch
+off, and the differential input carries the AC drive. In the second the drive stays on the input
+while the bottom plates sit on the references (P1D off, decision high), which leaves only the
+input nets' own coupling into the summing nodes and the bridge node. In a conversion the input is
+static, so that coupling moves no charge, and it is taken out of the first state's transfer. A
+decision step moves v1 by c1 (u - d Vr), so the input's output per volt against half the
+difference of the two decisions' output per volt of REFP is the gain, 1 for an ideal array. It is
+scaled by the sources' REFP - REFN over the pins' from the operating point. This static gain holds
+the capacitor ratios, the trim array at code 16 and the references' DC drop. It leaves out charge
+injection and settling, which the charge-transfer bench measures separately. The references have
+no decoupling, and each phase 2 settles within nanoseconds of the DAC step, so their switching
+current leaves no drop at the end of the phase.
 
 The die is trimmed at 1.8 V and 27 C: the same deck with the corner's header rewritten to those
 conditions, keeping its process, resistor and capacitor corners and its seed. The trim procedure
-runs on the model with that condition's gain and picks the code, and the gain error with that code
-is the model's analog gain with the corner's gain and trim weights.
+runs on the model with that condition's gain and the DAC charge of codes 16 and 0, the two codes it
+converts at, and picks the code. The gain error with that code is the model's analog gain with the
+corner's gain and trim weights. The same die is trimmed again with REFP - REFN at the sources
+moved by each of SPAN_ERRORS, as a board's reference tolerance moves it, and judged the same way.
 """
 
 import os
@@ -40,8 +47,9 @@ REFP, REFN = 1.35, 0.45
 # weights agree within 1e-5 of their value
 FREQUENCY = 10e3
 MEASURED = (0, 1, 2, 4, 8, 16, 31)
-# the trim procedure converts at code 16 alone, so the trim condition measures only that code
-TRIM_CODES = (16,)
+# the trim procedure converts at codes 16 and 0, so the trim condition measures only those
+TRIM_CODES = (0, 16)
+SPAN_ERRORS = (-0.0075, -0.004, 0.004, 0.0075)
 TRIM_SUPPLY, TRIM_TEMPERATURE = 1.8, 27
 DECISIONS = ("high", "low")
 BITS = 5
@@ -63,6 +71,10 @@ def dac_levels(decision):
     return {"p2dp": int(high), "p2dpb": int(not high), "p2dn": int(not high), "p2dnb": int(high)}
 
 
+# the input's drive with the bottom plates on the references, decision high
+COUPLING = {"p1d": 0, "p1db": 1, **dac_levels("high")}
+
+
 def input_run():
     """The input on the bottom plates, the top plates on the summing nodes, code 16."""
     levels = {"p1d": 1, "p1db": 0, "p2dp": 0, "p2dpb": 1, "p2dn": 0, "p2dnb": 1,
@@ -76,6 +88,12 @@ def input_run():
         "let re_input = real(v(outp) - v(outn))",
         "let im_input = imag(v(outp) - v(outn))",
         "print re_input im_input",
+        "",
+        *[f"alter @v{name}[dc] = {'$&vdddc' if level else '0'}" for name, level in COUPLING.items()],
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        "let re_coupling = real(v(outp) - v(outn))",
+        "let im_coupling = imag(v(outp) - v(outn))",
+        "print re_coupling im_coupling",
     ])
 
 
@@ -201,6 +219,7 @@ def parse(text, codes=MEASURED):
 
     transfers = {(decision, code): pair(f"{decision}_{code}") for decision in DECISIONS for code in codes}
     transfers["input"] = pair("input")
+    transfers["coupling"] = pair("coupling")
 
     point = {}
     for key in ("out_cm_err", "out_diff", "sum_cm", "ctl", "ref_pins"):
@@ -210,11 +229,19 @@ def parse(text, codes=MEASURED):
     return transfers, point
 
 
+def decision_charge(transfers):
+    return (transfers["high", 16] - transfers["low", 16]) / 2
+
+
+def input_coupling(transfers):
+    """The input nets' coupling against a decision's charge; no charge of the conversion."""
+    return (transfers["coupling"] / decision_charge(transfers)).real
+
+
 def static_gain(transfers, point):
-    """Converter gain at code 16 before trim: the input's charge against a decision's, at the pins'
-    REFP - REFN."""
-    decision = (transfers["high", 16] - transfers["low", 16]) / 2
-    ratio = (transfers["input"] / decision).real
+    """Converter gain at code 16 before trim: the input's charge, less its nets' coupling, against a
+    decision's, at the pins' REFP - REFN."""
+    ratio = ((transfers["input"] - transfers["coupling"]) / decision_charge(transfers)).real
     if not ratio > 0:
         raise RuntimeError(f"the input moves the output against the DAC's charge (ratio {ratio:.4g})")
     if not point["ref_pins"] > 0:
@@ -222,12 +249,12 @@ def static_gain(transfers, point):
     return ratio * (REFP - REFN) / point["ref_pins"]
 
 
-def charges(transfers):
+def charges(transfers, codes=MEASURED):
     """Charge of both decisions for each measured code, as differential output per volt.
 
     The two decisions move the output in opposite directions, so their difference adds them.
     """
-    return {code: transfers["low", code] - transfers["high", code] for code in MEASURED}
+    return {code: transfers["low", code] - transfers["high", code] for code in codes}
 
 
 def weights(charge):
@@ -266,10 +293,27 @@ def model_weights(charge, bit_weights):
     return tuple(float((weight / charge[16]).real) for weight in bit_weights)
 
 
-def model_errors(gain, trim_weights, sampling, k):
-    # the static gain carries none of the references' switching current, whose mean falls to zero
-    # at full scale, so referring the model's drop to a full-scale input adds all of it
-    return parameters.errors(sampling, static={"gain": gain - 1, "trim_weights": trim_weights, "gain_input": k.vref})
+def model_errors(gain, trim_weights, sampling, reference_error=0.0):
+    return parameters.errors(sampling, static={"gain": gain - 1, "trim_weights": trim_weights,
+                                               "reference_error": reference_error})
+
+
+def end_weights(charge):
+    """Bit weights of a uniform array with the measured DAC charge of codes 0 and 16.
+
+    They give the true charge of exactly those two codes, the only ones the trim procedure
+    converts at; the chosen code is judged with the corner's own weights.
+    """
+    return model.nominal_weights((abs(charge[0] / charge[16]) - 1) / 16)
+
+
+def trimmed_error(k, condition, corner, reference_error=0.0):
+    """(code, gain error after trim in %FS) of a die whose references err by reference_error."""
+    chosen = trim.trim(trim.model_part(k, condition(reference_error)), k)
+    if not chosen.in_span:
+        raise RuntimeError(f"the die with a reference error of {reference_error * 100:+.2f}% needs trim code "
+                           f"{chosen.needed}, outside 0 to {trim.CODES - 1}")
+    return chosen, abs(model.gain(trim.OSR, k, corner(reference_error), chosen.code) - 1) * 100
 
 
 CONDITION = {
@@ -341,22 +385,42 @@ def main():
         print(f"{name} = {value:.6f}")
 
     # gain before and after one trim at 1.8 V and 27 C
-    k, step, sampling = parameters.design()
+    k, _, sampling = parameters.design()
     corner_gain = static_gain(transfers, point)
     condition_gain = static_gain(*condition)
-    corner_errors = model_errors(corner_gain, model_weights(charge, bit_weights), sampling, k)
-    condition_errors = model_errors(condition_gain, None, sampling, k)
+    corner_weights = model_weights(charge, bit_weights)
+    condition_weights = end_weights(charges(condition[0], TRIM_CODES))
+    ref_drop = (REFP - REFN) / point["ref_pins"] - 1
     print(f"gain_static_pct = {(corner_gain - 1) * 100:.6f}")
     print(f"ref_drop_uv = {((REFP - REFN) - point['ref_pins']) * 1e6:.3f}")
+    print(f"ref_drop_pct = {ref_drop * 100:.6f}")
+    print(f"array_pct = {((corner_gain - 1) - ref_drop) * 100:.6f}")
+    print(f"input_coupling_pct = {input_coupling(transfers) * 100:.6f}")
     print(f"trim_gain_static_pct = {(condition_gain - 1) * 100:.6f}")
-    print(f"pre_err_pct_fs = {abs(model.gain(trim.OSR, k, corner_errors) - 1) * 100:.6f}")
+    print(f"pre_err_pct_fs = {abs(model.gain(trim.OSR, k, model_errors(corner_gain, corner_weights, sampling)) - 1) * 100:.6f}")
 
-    chosen = trim.trim(trim.model_part(k, condition_errors), k, step)
+    def condition_errors(reference_error):
+        return model_errors(condition_gain, condition_weights, sampling, reference_error)
+
+    def corner_errors(reference_error):
+        return model_errors(corner_gain, corner_weights, sampling, reference_error)
+
+    chosen, error = trimmed_error(k, condition_errors, corner_errors)
     print(f"trim_gain_err_pct = {chosen.gain_error_pct:.6f}")
-    if not chosen.in_span:
-        raise RuntimeError(f"the die needs trim code {chosen.needed}, outside 0 to {trim.CODES - 1}")
+    print(f"trim_step_pct = {chosen.step * 100:.6f}")
     print(f"trim_code = {chosen.code}")
-    print(f"post_err_pct_fs = {abs(model.gain(trim.OSR, k, corner_errors, chosen.code) - 1) * 100:.6f}")
+    print(f"post_err_pct_fs = {error:.6f}")
+
+    # the same die behind references that err, trimmed and judged the same way
+    span = []
+    for reference_error in SPAN_ERRORS:
+        chosen, error = trimmed_error(k, condition_errors, corner_errors, reference_error)
+        name = f"{'m' if reference_error < 0 else 'p'}{abs(reference_error) * 1e4:03.0f}"
+        print(f"span_{name}_code = {chosen.code}")
+        print(f"span_{name}_pre_pct_fs = {abs(model.gain(trim.OSR, k, corner_errors(reference_error)) - 1) * 100:.6f}")
+        print(f"span_{name}_err_pct_fs = {error:.6f}")
+        span.append(error)
+    print(f"span_err_pct_fs = {max(span):.6f}")
     return 0
 
 

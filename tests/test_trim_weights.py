@@ -4,14 +4,14 @@ import stat
 import numpy as np
 import pytest
 
-from ellipse_tally import caps, trim, trim_weights
+from ellipse_tally import model, trim_weights
 from ellipse_tally.trim_weights import (MEASURED, charges, code_charges, figures, gain_changes, parse,
                                         weights)
 
 UNIT = 0.0005
 
 
-def ideal_transfers(unit=UNIT, bit_scale=(1, 1, 1, 1, 1), codes=MEASURED, input_scale=1.0):
+def ideal_transfers(unit=UNIT, bit_scale=(1, 1, 1, 1, 1), codes=MEASURED, input_scale=1.0, coupling=0.0):
     """Transfers of an array whose charge at code c is 1 + (16 - c) unit, split over both decisions.
 
     c1 is 1/2: a decision moves the output by c1 per volt of REFP, as the input does per volt.
@@ -22,7 +22,8 @@ def ideal_transfers(unit=UNIT, bit_scale=(1, 1, 1, 1, 1), codes=MEASURED, input_
         charge = 1 + (16 - taken) * unit
         transfers["high", code] = complex(-charge / 2, 1e-4)
         transfers["low", code] = complex(charge / 2, -1e-4)
-    transfers["input"] = complex(-0.5, 1e-4) * input_scale
+    transfers["input"] = complex(-0.5, 1e-4) * input_scale + coupling
+    transfers["coupling"] = complex(coupling, 0)
     return transfers
 
 
@@ -30,7 +31,7 @@ def log_of(transfers, skip=None, replace=None, ref_pins=0.9):
     lines = ["out_cm_err = 1.0e-05", "out_diff = -2.0e-06", "sum_cm = 0.5", "ctl = 0.74",
              f"ref_pins = {ref_pins:.15e}"]
     for key, value in transfers.items():
-        name = key if key == "input" else "_".join(map(str, key))
+        name = key if isinstance(key, str) else "_".join(map(str, key))
         lines.append(f"re_{name} = {value.real:.15e}")
         lines.append(f"im_{name} = {value.imag:.15e}")
     lines = [line for line in lines if not (skip and line.startswith(skip + " "))]
@@ -94,9 +95,9 @@ def test_doubled_bit_moves_its_step():
 def test_deck_sets_each_code_and_decision():
     text = trim_weights.deck("header.spice", "cells.spice")
     runs = text.split("ac lin")[0:-1]
-    assert len(runs) == 2 * len(MEASURED) + 1
+    assert len(runs) == 2 * len(MEASURED) + 2
     # decision low, code 31
-    last = runs[-2].split("print")[-1]
+    last = runs[-3].split("print")[-1]
     assert "alter @vp2dp[dc] = 0" in last and "alter @vp2dn[dc] = $&vdddc" in last
     assert all(f"alter @vtrim{bit}[dc] = $&vdddc" in last for bit in range(5))
     # decision high, code 2
@@ -236,7 +237,7 @@ def test_model_weights_against_code_16():
 
 
 def test_missing_or_garbled_gain_lines_fail():
-    for name in ("re_input", "im_input", "ref_pins"):
+    for name in ("re_input", "im_input", "re_coupling", "im_coupling", "ref_pins"):
         with pytest.raises(RuntimeError, match=name):
             parse(log_of(ideal_transfers(), skip=name))
     for garbled in ("ref_pins = nan", "ref_pins = 0.9.1", "re_input = -"):
@@ -244,28 +245,51 @@ def test_missing_or_garbled_gain_lines_fail():
             parse(log_of(ideal_transfers(), replace=(garbled.split()[0], garbled)))
 
 
-def test_trim_condition_needs_code_16_alone():
-    text = log_of(ideal_transfers(codes=(16,)))
-    transfers, _ = parse(text, (16,))
-    assert set(transfers) == {("high", 16), ("low", 16), "input"}
-    with pytest.raises(RuntimeError, match="re_high_0"):
+def test_input_coupling_is_taken_out():
+    # the input nets' coupling adds 0.01% of a decision's charge to the input's transfer alone
+    transfers, point = parse(log_of(ideal_transfers(coupling=-0.5e-4)))
+    assert trim_weights.static_gain(transfers, point) == pytest.approx(1, abs=1e-9)
+    assert trim_weights.input_coupling(transfers) == pytest.approx(1e-4, rel=1e-6)
+    transfers["coupling"] = 0
+    assert trim_weights.static_gain(transfers, point) == pytest.approx(1.0001, abs=1e-9)
+
+
+def test_trim_condition_needs_codes_0_and_16():
+    codes = trim_weights.TRIM_CODES
+    text = log_of(ideal_transfers(codes=codes))
+    transfers, _ = parse(text, codes)
+    assert set(transfers) == {("high", 0), ("low", 0), ("high", 16), ("low", 16), "input", "coupling"}
+    with pytest.raises(RuntimeError, match="re_high_1"):
         parse(text)
-    with pytest.raises(RuntimeError, match="re_high_16"):
-        parse(log_of(ideal_transfers(codes=(16,)), skip="re_high_16"), (16,))
+    with pytest.raises(RuntimeError, match="re_high_0"):
+        parse(log_of(ideal_transfers(codes=codes), skip="re_high_0"), codes)
+
+
+def test_end_weights_give_codes_0_and_16():
+    transfers, _ = parse(log_of(ideal_transfers(bit_scale=(2, 1, 1, 0.5, 1))))
+    charge = charges(transfers)
+    found = trim_weights.end_weights(charge)
+    assert model.dac_charge(0, found) == pytest.approx(abs(charge[0] / charge[16]), rel=1e-12)
+    assert model.dac_charge(16, found) == 1
 
 
 def test_deck_drives_the_input_differentially():
     text = trim_weights.deck("header.spice", "cells.spice")
-    assert "vinp inp_s 0 0.9 ac 0\n" in text and "vinn inn_s 0 0.9 ac 0 180\n" in text
-    run = text.split("ac lin")[-2].split("print")[-1]
+    run = text.split("ac lin")[-3].split("print")[-1]
     for line in ("alter @vrefp[acmag] = 0", "alter @vinp[acmag] = 0.5", "alter @vinn[acmag] = 0.5",
                  "alter @vp1d[dc] = $&vdddc", "alter @vp1db[dc] = 0", "alter @vp2dp[dc] = 0",
                  "alter @vp2dpb[dc] = $&vdddc", "alter @vp2dn[dc] = 0", "alter @vp2dnb[dc] = $&vdddc",
                  "alter @vtrim4[dc] = $&vdddc", "alter @vtrim3[dc] = 0"):
         assert line + "\n" in run
+    # the coupling run keeps the drive and puts the bottom plates on the references
+    coupling = text.split("ac lin")[-2].split("print")[-1]
+    for line in ("alter @vp1d[dc] = 0", "alter @vp1db[dc] = $&vdddc", "alter @vp2dp[dc] = $&vdddc",
+                 "alter @vp2dpb[dc] = 0", "alter @vp2dn[dc] = 0", "alter @vp2dnb[dc] = $&vdddc"):
+        assert line + "\n" in coupling
+    assert "acmag" not in coupling and "let re_coupling" in text.split("ac lin")[-1]
     assert "let ref_pins = v(refp) - v(refn)" in text
-    condition = trim_weights.deck("header.spice", "cells.spice", (16,))
-    assert condition.count("ac lin") == 3 and "re_high_0" not in condition
+    condition = trim_weights.deck("header.spice", "cells.spice", trim_weights.TRIM_CODES)
+    assert condition.count("ac lin") == 6 and "re_high_0" in condition and "re_high_1 " not in condition
 
 
 def test_header_rewritten_to_the_trim_condition():
@@ -284,42 +308,68 @@ def printed(capsys):
 
 
 def test_bench_trims_at_the_trim_condition(bench, capsys, tmp_path):
-    step = caps.schematic_design(trim.ROOT / "build" / "netlist")[1]
-    # 0.25% high at 1.8 V and 27 C needs 4.6 design steps, so code 11; 0.35% at the corner alone would give 10
-    corner = log_of(ideal_transfers(), ref_pins=0.9 / 1.0035)
-    condition = log_of(ideal_transfers(codes=(16,)), ref_pins=0.9 / 1.0025)
+    codes = trim_weights.TRIM_CODES
+    # +0.02% at 1.8 V and 27 C keeps code 16, where +0.10% at the corner alone would give code 14
+    corner = log_of(ideal_transfers(), ref_pins=0.9 / 1.001)
+    condition = log_of(ideal_transfers(codes=codes), ref_pins=0.9 / 1.0002)
     assert bench(corner, condition=condition, header=SS_HEADER) == 0
     values = printed(capsys)
     assert (tmp_path / "run" / "trim_condition.sp").exists()
-    assert round(16 - 0.0025 / step) == 11
-    assert int(values["trim_code"]) == 11
-    assert float(values["gain_static_pct"]) == pytest.approx(0.35, abs=1e-6)
-    assert float(values["trim_gain_static_pct"]) == pytest.approx(0.25, abs=1e-6)
-    # the model adds the references' switching drop through 50 Ohm, 0.0026% at 0.7 FS
-    assert float(values["pre_err_pct_fs"]) == pytest.approx(0.35, abs=0.004)
-    assert float(values["post_err_pct_fs"]) == pytest.approx((1.0035 / (1 + 5 * UNIT) - 1) * 100, abs=0.004)
+    assert int(values["trim_code"]) == 16
+    assert float(values["trim_step_pct"]) == pytest.approx(UNIT * 100, rel=0.01)
+    assert float(values["gain_static_pct"]) == pytest.approx(0.1, abs=1e-6)
+    assert float(values["ref_drop_pct"]) == pytest.approx(0.1, abs=1e-6)
+    assert float(values["array_pct"]) == pytest.approx(0, abs=1e-6)
+    assert float(values["trim_gain_static_pct"]) == pytest.approx(0.02, abs=1e-6)
+    assert float(values["pre_err_pct_fs"]) == pytest.approx(0.1, abs=1e-4)
+    assert float(values["post_err_pct_fs"]) == pytest.approx(0.1, abs=1e-4)
 
 
 def test_bench_runs_once_at_the_trim_condition(bench, capsys, tmp_path):
-    assert bench(log_of(ideal_transfers(), ref_pins=0.9 / 0.9972)) == 0
+    assert bench(log_of(ideal_transfers(), ref_pins=0.9 / 0.9998)) == 0
     values = printed(capsys)
     assert not (tmp_path / "run" / "trim_condition.sp").exists()
-    assert int(values["trim_code"]) == 21
-    assert float(values["pre_err_pct_fs"]) == pytest.approx(0.28, abs=0.004)
-    assert float(values["post_err_pct_fs"]) < 0.03
+    assert int(values["trim_code"]) == 16
+    assert float(values["pre_err_pct_fs"]) == pytest.approx(0.02, abs=1e-4)
+    assert float(values["post_err_pct_fs"]) == pytest.approx(0.02, abs=1e-4)
+
+
+def test_bench_trims_across_the_span(bench, capsys):
+    assert bench(log_of(ideal_transfers())) == 0
+    values = printed(capsys)
+    # a reference 0.75% high lowers the gain to 1 / 1.0075, 14.9 steps, so code 31; 0.4% gives 8.0 steps
+    expected = {"m075": 1, "m040": 8, "p040": 24, "p075": 31}
+    errors = []
+    for name, code in expected.items():
+        assert int(values[f"span_{name}_code"]) == code
+        error = 1 + float(name.replace("m", "-").replace("p", "")) / 1e4
+        assert float(values[f"span_{name}_pre_pct_fs"]) == pytest.approx(abs(1 / error - 1) * 100, abs=1e-4)
+        after = abs(1 / (error * (1 + (16 - code) * UNIT)) - 1) * 100
+        assert float(values[f"span_{name}_err_pct_fs"]) == pytest.approx(after, abs=1e-4)
+        errors.append(after)
+    assert float(values["span_err_pct_fs"]) == pytest.approx(max(errors), abs=1e-4)
+
+
+def test_bench_fails_when_a_reference_error_leaves_the_span(bench, capsys):
+    # a die 0.1% high behind a reference 0.75% low needs 17 steps
+    with pytest.raises(RuntimeError, match="reference error of -0.75% needs trim code -1"):
+        bench(log_of(ideal_transfers(), ref_pins=0.9 / 1.001))
+    values = printed(capsys)
+    assert int(values["trim_code"]) == 14 and "span_err_pct_fs" not in values
 
 
 def test_bench_fails_outside_the_trim_span(bench, capsys):
-    with pytest.raises(RuntimeError, match="needs trim code -6"):
+    with pytest.raises(RuntimeError, match="needs trim code -8"):
         bench(log_of(ideal_transfers(), ref_pins=0.9 / 1.012))
     values = printed(capsys)
     assert "pre_err_pct_fs" in values and "post_err_pct_fs" not in values
 
 
 def test_bench_fails_when_the_trim_condition_fails(bench):
+    codes = trim_weights.TRIM_CODES
     with pytest.raises(RuntimeError, match="re_input"):
-        bench(log_of(ideal_transfers()), condition=log_of(ideal_transfers(codes=(16,)), skip="re_input"),
+        bench(log_of(ideal_transfers()), condition=log_of(ideal_transfers(codes=codes), skip="re_input"),
               header=SS_HEADER)
     with pytest.raises(RuntimeError, match="servos"):
         bench(log_of(ideal_transfers()), header=SS_HEADER,
-              condition=log_of(ideal_transfers(codes=(16,)), replace=("out_diff", "out_diff = 0.01")))
+              condition=log_of(ideal_transfers(codes=codes), replace=("out_diff", "out_diff = 0.01")))
