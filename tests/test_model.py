@@ -146,3 +146,124 @@ def test_inl_of_the_ideal_loop_and_of_a_cubic_reference_drop():
     d0 = 5e3 * 1e6 * 1e-12 * K.vref
     expected = d0 * 0.54 * math.sqrt(0.27) / model.LSB14
     assert model.inl(256, K, errors, points=601)[0] == pytest.approx(expected, abs=1.6)
+
+
+def test_summing_node_parasitic_is_scaled_by_the_capacitor_ratio():
+    gain, parasitic, u = 1000.0, 0.5, 0.05
+    errors = model.Errors(int1=model.Swing.linear(gain), int1_parasitic=parasitic)
+    loop = model.Loop(K, errors)
+    assert loop.load1 == pytest.approx(1 + K.c1 * (1 + parasitic))
+    assert loop.hold1 == pytest.approx(1 + K.c1 * parasitic)
+    result = model.half(u, 3, K, errors)
+    load, hold = 1 + K.c1 * (1 + parasitic), 1 + K.c1 * parasitic
+    first = K.c1 * (u - K.vref) / (1 + load / gain)
+    assert result.v1[0, 1] == pytest.approx(first, rel=1e-12)
+    second = (first * (1 + hold / gain) + K.c1 * (u - result.bits[0, 1] * K.vref)) / (1 + load / gain)
+    assert result.v1[0, 2] == pytest.approx(second, rel=1e-12)
+
+
+def test_int2_offset_refers_to_the_input_as_worked_out():
+    for offset, parasitic, count in ((2e-3, 0.0, 256), (-1.5e-3, 0.3, 256), (2e-3, 0.0, 64)):
+        errors = model.Errors(int2_offset=offset, int2_parasitic=parasitic)
+        brute = model.unchopped_analog(0.0, count, K, errors)[0]
+        expected = model.int2_offset_referred(offset, count, K, parasitic)
+        assert brute == pytest.approx(expected, rel=1e-9)
+        assert abs(model.chopped(0.0, count, K, errors).analog[0]) < 1e-12
+    # a positive offset reads low, by about 2 o2 / (c1 (N - 1))
+    assert model.int2_offset_referred(1e-3, 256, K) == pytest.approx(-2e-3 / (K.c1 * 255), rel=0.03)
+
+
+def test_int2_offset_with_a_finite_gain_is_close_to_the_formula():
+    errors = model.Errors(int2=model.Swing.linear(3000.0), int2_offset=1e-3)
+    brute = model.unchopped_analog(0.0, 256, K, errors)[0] - model.unchopped_analog(
+        0.0, 256, K, model.Errors(int2=model.Swing.linear(3000.0)))[0]
+    assert brute == pytest.approx(model.int2_offset_referred(1e-3, 256, K), rel=0.02)
+
+
+def test_int2_offset_moves_its_output_after_reset():
+    loop = model.Loop(K, model.Errors(int2_offset=1e-3, int2_parasitic=0.2))
+    _, v2 = loop.start(2)
+    assert np.allclose(v2, -(1 + K.c2 * 0.2) * 1e-3)
+
+
+def test_swing_shift_and_sense():
+    swing = model.Swing.linear(1e4).shifted(2e-4)
+    assert swing(np.array(0.0)) == pytest.approx(2e-4)
+    assert swing(np.array(1.0)) == pytest.approx(3e-4)
+    flat = model.IDEAL_SWING.shifted(1e-4)
+    assert flat.sense == 1 and not flat.flat and model.IDEAL_SWING.flat
+    assert flat(np.array([-0.5, 0.5])) == pytest.approx([1e-4, 1e-4])
+    falling = model.Swing((-1.0, 0.0, 1.0), (1e-4, 0.0, -1e-4))
+    assert falling.sense == -1
+
+
+def test_three_level_quantiser():
+    assert list(model.quantise(np.array([-0.3, -0.2, -0.1, 0.0, 0.19, 0.2]), 0.2)) == [-1, 0, 0, 0, 0, 1]
+    inputs = np.array([-0.8, -0.05, 0.0, 0.3, 0.79]) * FS
+    result = model.half(inputs, 64, K, threshold=0.2)
+    assert np.any(result.bits == 0)
+    assert set(np.unique(result.bits)) <= {-1, 0, 1}
+    # the DAC's zero level is exact, so the decimation with the residue still gives the input back
+    assert np.allclose(model.chopped(inputs, 64, K, threshold=0.2).analog, inputs, atol=1e-12)
+    with pytest.raises(model.ParameterError):
+        model.half(0.1, 64, K, threshold=-0.1)
+
+
+def test_three_level_thresholds_set_apart():
+    assert list(model.quantise(np.array([-0.11, -0.1, 0.29, 0.3]), (-0.1, 0.3))) == [-1, 0, 0, 1]
+    for wrong in ((0.3, -0.1), (0.1, 0.1), (-0.1, np.nan), (-0.1, 0.1, 0.2)):
+        with pytest.raises(model.ParameterError):
+            model.thresholds(wrong)
+    inputs = np.array([-0.6, 0.02, 0.7]) * FS
+    assert np.allclose(model.chopped(inputs, 64, K, threshold=(-0.15, 0.25)).analog, inputs, atol=1e-12)
+
+
+def nonlinear_errors():
+    grid = np.linspace(-0.8, 0.8, 33)
+    int2_grid = np.linspace(-0.4, 0.4, 65)
+    return model.Errors(int1=model.Swing(tuple(grid), tuple(grid / 1e4 + 3e-4 * grid ** 3)),
+                        int2=model.Swing(tuple(int2_grid), tuple(int2_grid / 3e3 + 1e-3 * int2_grid ** 3)),
+                        reference_impedance=50.0, comparator_offset=1e-3, gain=2e-4, opamp_offset=1e-3,
+                        chop_asymmetry=20e-6, int2_offset=0.5e-3)
+
+
+@pytest.mark.parametrize("errors, threshold", [(model.Errors(), None), (nonlinear_errors(), None),
+                                               (model.Errors(), 0.25), (nonlinear_errors(), (-0.2, 0.15))])
+def test_every_step_of_the_staircase_is_the_model_run_directly(errors, threshold):
+    count = 64
+    edges, words, halves = model.chopped_staircase(count, K, errors, threshold=threshold)
+    assert edges[0] == pytest.approx(-0.9 * FS) and edges[-1] == pytest.approx(0.9 * FS)
+    assert np.all(np.diff(edges) > 0)
+    middle = (edges[:-1] + edges[1:]) / 2
+    pick = np.random.default_rng(2).choice(words.size, 3000, replace=False)
+    assert np.array_equal(model.chopped(middle[pick], count, K, errors, threshold=threshold).sum, words[pick])
+    # the first and last steps are the results at the ends of the span
+    ends = model.chopped(np.array([-0.9, 0.9]) * FS, count, K, errors, threshold=threshold).sum
+    assert (words[0], words[-1]) == tuple(ends)
+    assert all(half.fallbacks == 0 for half in halves)
+
+
+def test_the_staircase_finds_edges_that_a_fine_grid_only_approaches():
+    count = 64
+    edges, words, _ = model.chopped_staircase(count, K)
+    values = model.result_of_word(words, count, K)
+    line = lambda u: values[0] + (values[-1] - values[0]) * (u - edges[0]) / (edges[-1] - edges[0])
+    deviation = np.maximum(np.abs(values - line(edges[:-1])), np.abs(values - line(edges[1:])))
+    worst = int(np.argmax(deviation))
+    near = np.linspace(edges[worst] - 2e-6, edges[worst + 1] + 2e-6, 4001)
+    sampled = np.max(np.abs(model.chopped(near, count, K).result - line(near)))
+    assert sampled <= deviation[worst] + 1e-15
+    assert sampled == pytest.approx(deviation[worst], abs=2 * (near[1] - near[0]))
+    coarse = np.linspace(-0.9, 0.9, 1801) * FS
+    assert np.max(np.abs(model.chopped(coarse, count, K).result - line(coarse))) < deviation[worst]
+
+
+def test_staircase_swings_bound_the_states_of_a_grid():
+    count = 64
+    _, _, (plain, _) = model.chopped_staircase(count, K)
+    # a grid reads the swing low, since the largest states sit on narrow steps
+    coarse = np.abs(model.half(np.linspace(-0.9, 0.9, 721) * FS, count, K).v1).max()
+    fine = model.half(np.linspace(-0.9, 0.9, 20001) * FS, count, K)
+    assert coarse < np.abs(fine.v1).max() <= plain.swing1 + 1e-12
+    assert np.abs(fine.v1).max() == pytest.approx(plain.swing1, rel=0.015)
+    assert np.abs(fine.v2).max() <= plain.swing2 + 1e-12
