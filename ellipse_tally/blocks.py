@@ -301,6 +301,89 @@ def int2_gain(folder, header, netlist):
     return figures
 
 
+def offset_deck(header, netlist, opamp):
+    """The input that holds the op-amp's output difference at zero: one operating point with the
+    servo of the swing deck, then a second with its null set to the first's input."""
+    return f"""* {opamp} op-amp: input offset at zero output
+{cells_text(header, netlist)}
+{static_copy(opamp)}
+{cmfb_hold(opamp)}
+vtarget target 0 0
+vnull null 0 0
+bservo e 0 v = v(target) + v(null) - v(outp) + v(outn)
+
+.control
+set num_threads=1
+{hold_control(opamp)}
+op
+let e_null = v(inp) - v(inn)
+alter vnull dc = e_null
+op
+let e_zero = v(inp) - v(inn)
+let v_zero = v(outp) - v(outn)
+print e_zero v_zero
+.endc
+.end
+"""
+
+
+# the second operating point leaves the output at e / A; beyond this it is no longer near zero
+OFFSET_OUTPUT_LIMIT = 1e-3
+
+
+def int2_offset(folder, header, netlist):
+    """Int2's op-amp offset: the input difference (inp - inn) that holds its output difference at
+    zero, as e at zero output in int2_gain's sweep, from two operating points only."""
+    path = Path(folder) / "int2_offset.sp"
+    log = ngspice.run({path: offset_deck(header, netlist, "int2")}, TROUBLE)[path]
+    offset, output = ngspice.value(log, "e_zero"), ngspice.value(log, "v_zero")
+    if abs(output) > OFFSET_OUTPUT_LIMIT:
+        raise RuntimeError(f"Int2's output stayed at {output:.3g} V, not near zero")
+    return {"e_zero_uv": offset * 1e6, "v_zero_uv": output * 1e6}
+
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+# two square MIMs, sides in um, from which the corner's capacitance per area and edge growth follow
+MIM_SIDES = (10.0, 40.0)
+MIM_FREQUENCY = 1e6
+
+
+def mim_deck(header):
+    lines = "".join(f"v{index} top{index} 0 dc 0 ac 1\nxc{index} top{index} 0 {MIM} W={side} L={side} MF=1 m=1\n"
+                    for index, side in enumerate(MIM_SIDES))
+    reads = "".join(f"let c{index} = -imag(i(v{index})) / (2 * pi * {MIM_FREQUENCY:g})\n"
+                    f"print c{index}\n" for index in range(len(MIM_SIDES)))
+    return f"""* the corner's MIM capacitance from two squares
+.include "{header}"
+{lines}
+.control
+set num_threads=1
+set numdgt=12
+ac lin 1 {MIM_FREQUENCY:g} {MIM_FREQUENCY:g}
+{reads}.endc
+.end
+"""
+
+
+def mim_fit(capacitances, sides=MIM_SIDES):
+    """(capacitance per um^2, growth of W and L in um) from the capacitances of the squares."""
+    capacitances = np.asarray(capacitances, float)
+    if capacitances.shape != (len(sides),) or not np.all(np.isfinite(capacitances)) or np.any(capacitances <= 0):
+        raise RuntimeError(f"the MIM deck gave capacitances {capacitances}")
+    roots = np.sqrt(capacitances)
+    scale = (roots[1] - roots[0]) / (sides[1] - sides[0])
+    if scale <= 0:
+        raise RuntimeError("the larger MIM square came out no larger")
+    return float(scale ** 2), float(roots[0] / scale - sides[0])
+
+
+def mim_constants(folder, header):
+    """The corner's MIM as caps.mim_constants gives the nominal one: C = per_area (side + growth)^2."""
+    path = Path(folder) / "mim.sp"
+    log = ngspice.run({path: mim_deck(header)}, TROUBLE)[path]
+    return mim_fit([ngspice.value(log, f"c{index}") for index in range(len(MIM_SIDES))])
+
+
 def noise_deck(header, netlist, opamp):
     return f"""* {opamp} op-amp: noise and loop figures in phase 2
 {cells_text(header, netlist)}
@@ -591,6 +674,7 @@ def comparator_offset(folder, header, netlist):
 BENCHES = {
     "int1_swing": int1_swing,
     "int2_gain": int2_gain,
+    "int2_offset": int2_offset,
     "comparator_offset": comparator_offset,
     "opamp_noise": opamp_noise,
 }

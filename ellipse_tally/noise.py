@@ -2,7 +2,8 @@
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the op-amps'
 densities come from .noise in phase 2 and the model carries them, with the sampling capacitors'
-kT/C, through the chopped decimation.
+kT/C, through the chopped decimation. Cs and Cs2 are the schematics' MIMs at the corner's own
+capacitance, read from two MIM squares simulated with the corner's models.
 """
 
 import sys
@@ -34,14 +35,21 @@ def sources(figures, sampling, int2_capacitor, temperature):
 
 def main():
     run = parameters.Run.from_environment()
-    coefficients, _, sampling = parameters.design()
-    figures = blocks.opamp_noise(run.folder / "noise", run.header, run.netlist)
-    estimate = model.noise(sources(figures, sampling, parameters.int2_sampling(), run.temperature),
-                           COUNT, coefficients)
+    coefficients, _, nominal = parameters.design()
+    found = parameters.side_by_side({
+        "op-amp noise": lambda: blocks.opamp_noise(run.folder / "noise", run.header, run.netlist),
+        "MIM": lambda: blocks.mim_constants(run.folder / "mim", run.header),
+    })
+    figures, constants = found["op-amp noise"], found["MIM"]
+    sampling, int2_capacitor = parameters.int1_sampling(constants), parameters.int2_sampling(constants)
+    estimate = model.noise(sources(figures, sampling, int2_capacitor, run.temperature), COUNT, coefficients)
 
     for opamp in ("int1", "int2"):
         for name in ("white_nv", "flicker_corner_hz", "f_unity_hz", "beta", "gain_db"):
             print(f"{opamp}_{name} = {figures[opamp][name]:.6g}")
+    print(f"cs_ff = {sampling * 1e15:.6g}")
+    print(f"cs_nominal_ff = {nominal * 1e15:.6g}")
+    print(f"cs2_ff = {int2_capacitor * 1e15:.6g}")
     for name, value in estimate.items():
         if name != "total":
             print(f"{name}_uvrms = {value * 1e6:.4f}")

@@ -4,9 +4,10 @@ Every command bench that runs the model calls the benches it needs here, side by
 run folder. Nothing is kept between runs.
 """
 
+import json
 import os
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
@@ -52,11 +53,18 @@ def design():
     return coefficients, step, sampling
 
 
-def int2_sampling():
-    """Cs2 per side, from Int2's schematic."""
+def int2_sampling(constants=None):
+    """Cs2 per side, from Int2's schematic, with the kit's nominal MIM or the constants given."""
     text = (ROOT / "build" / "netlist" / "et_int2_sc.spice").read_text()
-    table = caps.capacitors(text, "et_int2_sc", caps.mim_constants())
+    table = caps.capacitors(text, "et_int2_sc", constants or caps.mim_constants())
     return (caps.total(table, "CS2P") + caps.total(table, "CS2N")) / 2
+
+
+def int1_sampling(constants):
+    """Cs per side, from Int1's schematic, with the MIM constants given."""
+    text = (ROOT / "build" / "netlist" / "et_int1_sc.spice").read_text()
+    table = caps.capacitors(text, "et_int1_sc", constants)
+    return (caps.total(table, "CSP") + caps.total(table, "CSN")) / 2
 
 
 def require(figures, *names):
@@ -105,8 +113,15 @@ def from_int1_swing(figures):
 
 
 def from_int2_gain(figures):
+    """Int2's op-amp over its swing, and its offset: the input at zero output."""
     output, error = require(figures, "v2", "e2")
-    return {"int2": swing(output, error)}
+    zero = int(np.argmin(np.abs(np.asarray(output, float))))
+    return {"int2": swing(output, error), "int2_offset": float(np.asarray(error, float)[zero])}
+
+
+def from_int2_offset(figures):
+    (offset_uv,) = require(figures, "e_zero_uv")
+    return {"int2_offset": offset_uv * 1e-6}
 
 
 def from_comparator(figures, coefficients):
@@ -136,3 +151,37 @@ def loop_errors(figures, sampling, coefficients):
         int2=from_int2_gain(figures["Int2 gain"]),
         comparator=from_comparator(figures["comparator"], coefficients),
     )
+
+
+def save_errors(path, errors):
+    """model.Errors as JSON, so that the model can be run again on one corner's terms."""
+    record = {}
+    for item in fields(errors):
+        value = getattr(errors, item.name)
+        if isinstance(value, model.Swing):
+            value = {"output": list(value.output), "error": list(value.error)}
+        elif isinstance(value, tuple):
+            value = list(value)
+        record[item.name] = value
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def load_errors(path):
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise RuntimeError(f"no errors can be read from {path}: {error}") from None
+    if not isinstance(record, dict):
+        raise RuntimeError(f"{path} holds no table of errors")
+    unknown = set(record) - {item.name for item in fields(model.Errors)}
+    if unknown:
+        raise RuntimeError(f"{path} names no error {', '.join(sorted(unknown))}")
+    for name in ("int1", "int2"):
+        if name in record:
+            part = record[name]
+            if not isinstance(part, dict) or set(part) != {"output", "error"}:
+                raise RuntimeError(f"{path}: {name} is not a swing")
+            record[name] = model.Swing(tuple(part["output"]), tuple(part["error"]))
+    if record.get("trim_weights") is not None:
+        record["trim_weights"] = tuple(record["trim_weights"])
+    return model.Errors(**record)

@@ -104,9 +104,43 @@ def test_missing_sweep_file_fails(tmp_path, monkeypatch):
 def test_decks_probe_only_nets_that_survive_extraction():
     decks = [blocks.swing_deck("h", "n", opamp, INT1_SWEEP) for opamp in ("int1", "int2")]
     decks += [blocks.noise_deck("h", "n", opamp) for opamp in ("int1", "int2")]
+    decks += [blocks.offset_deck("h", "n", "int2")]
     probed = set(re.findall(r"\bxota\.(\w+)", "".join(decks)))
     assert probed == {"ctl", "vbref"}
     assert all("klu" not in deck for deck in decks)
+
+
+def test_int2_offset_is_read_from_the_second_operating_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks.ngspice, "run", lambda decks, pattern: {
+        path: "e_zero = -3.25e-04\nv_zero = 4.0e-08\n" for path in decks})
+    assert blocks.int2_offset(tmp_path, "h", "n")["e_zero_uv"] == pytest.approx(-325)
+    monkeypatch.setattr(blocks.ngspice, "run", lambda decks, pattern: {
+        path: "e_zero = -3.25e-04\nv_zero = 2.0e-02\n" for path in decks})
+    with pytest.raises(RuntimeError, match="not near zero"):
+        blocks.int2_offset(tmp_path, "h", "n")
+    monkeypatch.setattr(blocks.ngspice, "run", lambda decks, pattern: {path: "e_zero = nan\n" for path in decks})
+    with pytest.raises(RuntimeError):
+        blocks.int2_offset(tmp_path, "h", "n")
+
+
+def test_mim_constants_come_back_from_two_squares():
+    per_area, growth = 1.78e-15, 0.055
+    squares = [per_area * (side + growth) ** 2 for side in blocks.MIM_SIDES]
+    assert blocks.mim_fit(squares) == pytest.approx((per_area, growth), rel=1e-9)
+    with pytest.raises(RuntimeError):
+        blocks.mim_fit(squares[::-1])
+    with pytest.raises(RuntimeError):
+        blocks.mim_fit([squares[0], 0.0])
+    with pytest.raises(RuntimeError):
+        blocks.mim_fit(squares[:1])
+
+
+def test_offset_and_mim_decks_measure_what_they_name():
+    offset = blocks.offset_deck("h", "n", "int2")
+    assert offset.count("\nop\n") == 2 and "alter vnull dc = e_null" in offset
+    mim = blocks.mim_deck("h")
+    assert all(f"W={side} L={side}" in mim for side in blocks.MIM_SIDES)
+    assert ".include \"h\"" in mim
 
 
 # noise
