@@ -8,7 +8,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: all netlist layout figures conv test signoff pytest coefficients crossings datasheet clean $(RUNS)
+.PHONY: all netlist layout figures conv test signoff pytest coefficients stretch crossings datasheet clean $(RUNS)
 
 all: conv
 
@@ -38,6 +38,11 @@ conv: netlist layout
 
 coefficients:
 	$(PYTHON) -m ellipse_tally.coefficients
+
+# the stretch row's attempts in the model, outside CI (about 10 minutes on one core); ERRORS names
+# the errors.json of an inl run to try them on that corner's circuit terms too
+stretch: netlist
+	$(PYTHON) -m ellipse_tally.stretch $(if $(ERRORS),--errors $(ERRORS))
 
 test: netlist layout signoff pytest
 
