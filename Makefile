@@ -39,7 +39,7 @@ conv: netlist layout
 coefficients:
 	$(PYTHON) -m ellipse_tally.coefficients
 
-# the stretch row's attempts in the model, outside CI (about 10 minutes on one core); ERRORS names
+# the stretch row's attempts in the model, outside CI (about 15 minutes on one core); ERRORS names
 # the errors.json of an inl run to try them on that corner's circuit terms too
 stretch: netlist
 	$(PYTHON) -m ellipse_tally.stretch $(if $(ERRORS),--errors $(ERRORS))

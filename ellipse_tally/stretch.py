@@ -25,8 +25,9 @@ SCREEN_POINTS, SCREEN_MARGIN = 1801, 1.02
 GRIDS = (1801, 7201, 28801, 115201)
 OFFSETS = (0.5e-3, 1e-3, 1.5e-3, 2e-3, 2.5e-3, 3e-3, 5e-3)
 THRESHOLDS = (0.1, 0.15, 0.175, 0.2, 0.225, 0.25, 0.3)
-# two comparators' offsets referred to y move the thresholds on their own, by this much each way
-APART = 0.02
+# the design centre sits mid-way in the run of thresholds whose ideal figure stays near its best,
+# and two comparators' offsets referred to y move each threshold on its own by up to APART
+CENTRE, APART = 0.2, 0.02
 ATTEMPTS = ("measure", "gains", "offset", "quantiser")
 
 
@@ -105,13 +106,9 @@ def quantiser(k, errors):
     swing1, swing2 = bounds(k)
     print(f"Attempt 3, three-level quantiser (DAC zero by shorted bottom plates); Int1 within {swing1:.3f} V, "
           f"Int2 within {swing2:.3f} V")
-    best = None
     for threshold in THRESHOLDS:
-        found = figures(k, threshold=threshold)
-        print(line(f"  ideal, thresholds +-{threshold:.3f} V", found))
-        if best is None or found["end"] < best[1]["end"]:
-            best = (threshold, found)
-    threshold = best[0]
+        print(line(f"  ideal, thresholds +-{threshold:.3f} V", figures(k, threshold=threshold)))
+    threshold = CENTRE
     for lower, upper in ((-threshold - APART, threshold - APART), (-threshold + APART, threshold + APART),
                          (-threshold - APART, threshold + APART), (-threshold + APART, threshold - APART)):
         print(line(f"  ideal, thresholds {lower:+.3f} and {upper:+.3f} V", figures(k, threshold=(lower, upper))))
