@@ -475,11 +475,38 @@ A chopped pair with the sequencer in one transient
 Gain before trim, static against charge transfer
    The trim bench takes each sample's gain before trim from a static measurement (the input's
    charge against the DAC's, with the switches held), because 120 charge-transfer runs do not fit
-   in CI. At tt it reads +0.0176% (of which +0.0043% is the references' DC drop at the pins),
-   while the charge-transfer bench gives +0.0064% for the same circuit (signoff sim of the trim
-   and transfer benches at tt, 2026-12-23). The cause of the 0.011% difference was not found; the
-   capacitor-and-trim part alone exceeds its 0.01% budget line. The trim rows carry the larger,
-   static figure, and every die then stays at code 16 with about 0.02% of gain error.
+   in CI. At tt it read +0.0175% (+0.0043% of it the references' DC drop at the pins), while the
+   charge-transfer bench gave +0.0064% for the same circuit. On the schematics the two agree
+   (+0.0085% static, +0.0087% charge transfer), so the difference came with the extraction. The
+   static bench drives the input nets with its AC source, while in a conversion they are static.
+   The extracted et_int1_sc couples INP and INN into the summing nodes (0.13 to 0.19 fF each),
+   the bridge nodes (0.9 and 1.2 fF), VCMI and the phase lines, so the static bench counted charge
+   that no conversion moves. With those capacitors deleted from the extracted netlist, the static
+   bench read +0.0081% and the charge transfer +0.0066%, against +0.0064% with them. The static
+   bench now repeats its input drive with the bottom plates on the references and takes that
+   transfer out (input_coupling_pct, 0.0094% at tt). It reads +0.0081% at tt (array 0.0038%,
+   reference drop 0.0043%), the same to 1e-6 as with the capacitors deleted. The 0.0017% left
+   to the charge transfer is that bench's resolution: at reltol 1e-5 it reads +0.0059%, and its
+   fit leaves 5.6 uV a step on the extracted cell. A drive at 1 kHz instead of 10 kHz moves the
+   static figure by 0.00005%, and the kit's MIM model has no voltage coefficient. Runs: ``signoff
+   sim signoff/ellipse_tally.toml trim --corner tt --samples 0`` and ``transfer --corner tt``,
+   with and without ``--schematic``, on 2026-12-23, and their decks run again by ngspice with the
+   capacitors deleted, the drive frequency changed or reltol = 1e-5.
+
+   The model also took a drop of the references' mean switching current in the testbench's
+   50 Ohm (+0.0026% at 0.7 FS). The references have no decoupling, so the charge of each DAC step
+   settles within nanoseconds, and that drop is not on the bench. The model's benches now give it
+   a reference impedance of zero, and gain_pretrim prints the parts of the gain: array_pct,
+   ref_drop_pct and input_coupling_pct (the last taken out).
+
+Trim step from the schematic
+   The trim procedure picked the code with the schematic's step (0.0543%) while the drawn array's
+   unit is 0.0507% (ff_hot) to 0.0534% (ss_cold). A die 0.78% high would be left at +0.05% with
+   code 2, and every sample of the trim bench stayed at code 16, where the step does not matter,
+   so no row saw it. The procedure now fits the gain at code 16 and again at code 0 with the
+   same inputs and takes the die's own step from the two fits. With the test's parts, whose step
+   is 7% below or 2% above the schematic's, it picks the best code at every gain across the
+   span, where the schematic's step picks code 3 for a part whose best code is 2.
 
 Trim inputs spread over 2 mV
    With the two inputs each spread over +-1 mV, the trim procedure's fit erred by 0.0016% rms and

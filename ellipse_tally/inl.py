@@ -1,11 +1,12 @@
 """INL of a chopped OSR-256 result over 90% of full scale, from the model with the corner's own terms.
 
 Int1's op-amp over its output swing, Int2's with its offset, the comparator's offset and Int1's
-gain and offset come from the corner's transistor benches; the reference drop of the mean
-reference current is taken through the testbench's 50 Ohm. The chopped result is a staircase of
-about a million steps over the span, and the model gives it step by step (model.plateaus), so the
-largest deviation is read at every edge: on the ideal loop an input grid of 1801 points reads
-0.13 LSB low and one of 115201 points still 0.04 LSB low. Beside the figure on the end-point line (the definition in the model) the bench
+gain and offset come from the corner's transistor benches. The testbench's references have no
+decoupling and settle within each phase 2, so their switching current leaves no drop. The chopped
+result is a staircase of about a million steps over the span, and the model gives it step by step
+(model.plateaus), so the largest deviation is read at every edge: on the ideal loop an input grid
+of 1801 points reads 0.13 LSB low and one of 115201 points still 0.04 LSB low. Beside the figure
+on the end-point line (the definition in the model) the bench
 prints the same staircase against its least-squares line, the analog result (Int2's residue added
 back, the circuit's own bend) against its end-point line, and the ideal loop's staircase, which is
 the part that quantisation takes.
