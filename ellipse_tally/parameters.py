@@ -90,6 +90,17 @@ def from_chop(figures):
     return {"chop_asymmetry": residual_uv * 1e-6}
 
 
+def from_chop_offsets(figures):
+    """Int1's offsets and gain from the chopper bench alone, for a model at zero input, where the
+    gain before trim moves nothing."""
+    opamp_uv, injection_uv, gain_db = require(figures, "opamp_offset_uv", "injection_uv", "opamp_gain_db")
+    return {
+        "opamp_offset": opamp_uv * 1e-6,
+        "injection": injection_uv * 1e-6,
+        "int1": model.Swing.linear(10 ** (gain_db / 20)),
+    } | from_chop(figures)
+
+
 def errors(sampling, **parts):
     """model.Errors from the dicts that the from_* functions give; a later part wins."""
     values = {"sampling_capacitor": sampling}

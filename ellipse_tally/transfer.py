@@ -293,17 +293,28 @@ def plain_figures(fit, summing, v1, schedule):
     }
 
 
-def chop_figures(fit, schedule):
+def chop_figures(fit, schedule, summing=None, v1=None):
+    """Offsets of the two chopper states and half their difference; with the summing nodes, the
+    op-amp's own offset and the charge injection of state 0 as well."""
     plain, swapped = fit.constants
     alpha = fit.beta / VREF
     residual = (plain - swapped) / 2 / alpha
-    return {
+    figures = {
         "offset_chop0_uv": plain / alpha * 1e6,
         "offset_chop1_uv": swapped / alpha * 1e6,
         "chop_residual_uv": residual * 1e6,
         "chop_residual_abs_uv": abs(residual) * 1e6,
         "fit_residual_uv": fit.residual * 1e6,
     }
+    if summing is not None:
+        vos, slope = opamp_offset(summing, v1, schedule)
+        figures |= {
+            "offset_abs_uv": abs(plain / alpha) * 1e6,
+            "opamp_offset_uv": -vos * 1e6,
+            "injection_uv": (plain / alpha + vos) * 1e6,
+            "opamp_gain_db": 20 * np.log10(1 / abs(slope)) if slope else float("inf"),
+        }
+    return figures
 
 
 def simulate(folder, cells, runs, timing):
@@ -339,7 +350,7 @@ def measure(folder, header, netlist, chop=False, timing=Timing()):
     # the chopper comparison leaves the leak out: the zero-input steps stay small, and the transfer
     # bench measures the leak
     fit = fit_steps(v1, schedule, leak=not chop)
-    figures = chop_figures(fit, schedule) if chop else plain_figures(fit, summing, v1, schedule)
+    figures = chop_figures(fit, schedule, summing, v1) if chop else plain_figures(fit, summing, v1, schedule)
     figures["ctl_op"] = controls[0]
     return figures
 

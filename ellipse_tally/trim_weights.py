@@ -392,6 +392,7 @@ def main():
     condition_weights = end_weights(charges(condition[0], TRIM_CODES))
     ref_drop = (REFP - REFN) / point["ref_pins"] - 1
     print(f"gain_static_pct = {(corner_gain - 1) * 100:.6f}")
+    print(f"gain_err_pct = {abs(corner_gain - 1) * 100:.6f}")
     print(f"ref_drop_uv = {((REFP - REFN) - point['ref_pins']) * 1e6:.3f}")
     print(f"ref_drop_pct = {ref_drop * 100:.6f}")
     print(f"array_pct = {((corner_gain - 1) - ref_drop) * 100:.6f}")

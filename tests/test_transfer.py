@@ -67,6 +67,20 @@ def test_chopper_asymmetry_is_half_the_difference():
     assert figures["chop_residual_abs_uv"] == pytest.approx(10, rel=1e-6)
 
 
+def test_chopper_bench_splits_the_offset_of_state_0():
+    schedule = Schedule.of(CHOPPED)
+    beta = 0.5 * VREF
+    v1 = integrate(schedule, beta / VREF, beta, [-40e-6 * 0.5, -44e-6 * 0.5], release=-2e-4)
+    # the summing nodes sit 12 uV apart plus v1 over a gain of 1e4 (80 dB)
+    summing = 12e-6 + v1[1:] / 1e4
+    figures = transfer.chop_figures(transfer.fit_steps(v1, schedule, leak=False), schedule, summing, v1)
+    assert figures["offset_abs_uv"] == pytest.approx(40, rel=1e-6)
+    assert figures["opamp_offset_uv"] == pytest.approx(-12, rel=1e-6)
+    assert figures["injection_uv"] == pytest.approx(-28, rel=1e-6)
+    assert figures["opamp_gain_db"] == pytest.approx(80, rel=1e-6)
+    assert figures["chop_residual_uv"] == pytest.approx(2, rel=1e-6)
+
+
 def test_chopper_moves_only_in_reset():
     schedule = Schedule.of(CHOPPED)
     for n in range(1, len(schedule)):
