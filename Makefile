@@ -8,7 +8,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: all netlist layout figures conv test signoff pytest coefficients crossings datasheet clean $(RUNS)
+.PHONY: all netlist layout figures coupling conv test signoff pytest coefficients crossings datasheet clean $(RUNS)
 
 all: conv
 
@@ -31,6 +31,13 @@ build/layout/%.gds: layout/%.tcl
 # the committed layout pictures, drawn again from the GDS
 figures: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/render.py --width 700 build/layout/$$cell.gds doc/figures/$${cell}_layout.png || exit 1; done
+
+# each drawn differential pair's wiring capacitance to the clocks and to the static nets, P side
+# against N side, from the extraction that the models configuration simulates
+coupling: layout
+	signoff extract signoff/et_int1_sc.toml et_int1_sc
+	signoff extract signoff/et_int1_ota.toml et_int1_ota
+	$(PYTHON) -m ellipse_tally.coupling build/extracted/et_int1_sc.spice build/extracted/et_int1_ota.spice
 
 # the three conversions at tt, with et_seq in the loop and the model beside each
 conv: netlist layout

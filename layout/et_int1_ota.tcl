@@ -460,18 +460,12 @@ gate MPCPB 0 vcp.g
 gate MPRB 0 vbref.g
 
 # second-stage drivers, W = 2.5 um and L = 1 um: 16 fingers interdigitated ABBA
-# with a dummy at each end, and the reset switch across the first-stage outputs
+# with a dummy at each end; VSS is the top track, so no output runs beside a clock track
 set y [above pk 2 [ring_height nfet 2.5]]
 mos MN2 nfet_01v8 0 $y 2.5 1 18
-mos MRSN nfet_01v8_lvt 13.97 $y 1 0.15 1
-mos MRSP pfet_01v8_lvt 17.15 $y 1 0.35 1
-level n2 {VSS VDDA OUTP OUTN g2n.c g2p.c} {g2p/RST g2n/RSTB} {MN2 MRSN MRSP}
+level n2 {OUTP OUTN VSS} {g2p g2n} {MN2}
 columns MN2 {VSS VSS OUTP VSS OUTN VSS OUTN VSS OUTP VSS OUTP VSS OUTN VSS OUTN VSS OUTP VSS VSS}
-columns MRSN {g2p.c g2n.c}
-columns MRSP {g2p.c g2n.c}
 ring MN2 VSS
-ring MRSN VSS
-ring MRSP VDDA
 tie MN2 0 0
 bridge MN2 1 2
 bridge MN2 3 6
@@ -485,12 +479,24 @@ foreach j {2 8 9 15} {
 foreach j {4 5 12 13} {
     gate MN2 $j g2n
 }
+
+# Reset switch across the first-stage outputs, centred between the g2p and g2n trunks so
+# that each output reaches it over the same length. A VSS and VDDA line lies between its
+# tracks and the clock tracks of the switches above.
+set y [above n2 2 [ring_height pfet 1]]
+mos MRSN nfet_01v8_lvt -1.6 $y 1 0.15 1
+mos MRSP pfet_01v8_lvt 1.6 $y 1 0.35 1
+level rs {g2p.c g2n.c VSS/VDDA} {RST RSTB} {MRSN MRSP}
+columns MRSN {g2p.c g2n.c}
+columns MRSP {g2p.c g2n.c}
+ring MRSN VSS
+ring MRSP VDDA
 gate MRSN 0 RST
 gate MRSP 0 RSTB
 
 # switched-capacitor CMFB switches, one transmission gate per pair, mirrored about
 # the centre: ctl and rpb innermost, then vbref, VCMO, and the outputs outermost
-set y [above n2 4 [ring_height pfet 1]]
+set y [above rs 4 [ring_height pfet 1]]
 set switches {
     SB ctl rpb P1 P1B
     SD rpb vbref P2 P2B
@@ -554,10 +560,10 @@ mim XCCN 19.5 $ymiller 35.2 0
 
 # trunks
 set bottom_edge [expr {[dict get $level(nbias) down vref1.g] - 1.2}]
-trunk VSS -25.2 {nbias sinka sinkb nq nk n2 sw} 1.0 $bottom_edge
+trunk VSS -25.2 {nbias sinka sinkb nq nk n2 rs sw} 1.0 $bottom_edge
 trunk VSS 25.2 {nbias sinka sinkb nq nk n2 sw} 1.0 $bottom_edge
-trunk VDDA -26.8 {mirror pk n2 sw} 1.0 $bottom_edge
-trunk VDDA 26.8 {mirror pk n2 sw} 1.0 $bottom_edge
+trunk VDDA -26.8 {mirror pk sw} 1.0 $bottom_edge
+trunk VDDA 26.8 {mirror pk rs sw} 1.0 $bottom_edge
 trunk vbn -21.0 {nbias sinka sinkb mirror}
 trunk IB -23.4 {mirror mirror:IB.c} 0.4 $bottom_edge
 trunk vcn 21.0 {nbias nbias:vcn.g nk mirror}
@@ -579,8 +585,8 @@ trunk ta -10.32 {pair mirror}
 trunk tb 10.32 {pair mirror}
 trunk up -14.19 {mirror pk}
 trunk un 14.19 {mirror pk}
-trunk g2p -7.16 {nk pair pk n2 n2:g2p.c}
-trunk g2n 7.16 {nk pair pk n2 n2:g2n.c}
+trunk g2p -7.16 {nk pair pk n2 rs:g2p.c}
+trunk g2n 7.16 {nk pair pk n2 rs:g2n.c}
 trunk OUTP -1.0 {pk n2}
 trunk OUTN 1.0 {pk n2}
 trunk OUTP -33.0 {n2 sw} 0.6 [list $bottom_edge $ymiller]
@@ -599,8 +605,20 @@ trunk rnt 30.0 {sw} 0.4 [expr {$ysample + 2.0}]
 
 # control and bias pins to the right edge
 set right_edge 38.1
-foreach {band net} {sw P1 sw P1B sw P2 sw P2B sw VCMO n2 RST n2 RSTB} {
+foreach {band net} {sw P1 sw P1B sw P2 sw P2B sw VCMO rs RST rs RSTB} {
     pin $band $net [expr {$right_edge - 0.14}]
+}
+
+# The clocks come in at the right edge over the OUTN trunk and the g2n trunks, so their tracks
+# run on to the left edge, where they cross the OUTP and g2p trunks alike.
+foreach {band net} {sw P1 sw P1B sw P2 sw P2B rs RST rs RSTB} {
+    pin $band $net [expr {0.14 - $right_edge}]
+}
+
+# the top VSS track of the second stage runs out over both output trunks, between the
+# output tracks and the reset lines
+foreach sign {-1 1} {
+    pin n2 VSS [expr {$sign * 33.6}]
 }
 
 straps
@@ -640,7 +658,7 @@ foreach {sign} {-1 1} {
 foreach {name x} {VSS -25.2 VDDA -26.8 IB -23.4 INP -0.8 INN 0.8 OUTP -33.0 OUTN 33.0} {
     pin_label $name m3 $x [expr {$bottom_edge + 0.3}]
 }
-foreach {band net} {sw P1 sw P1B sw P2 sw P2B sw VCMO n2 RST n2 RSTB} {
+foreach {band net} {sw P1 sw P1B sw P2 sw P2B sw VCMO rs RST rs RSTB} {
     pin_label $net m2 [expr {$right_edge - 0.3}] [track $band $net]
 }
 

@@ -439,6 +439,12 @@ for {set g 2} {$g <= 6} {incr g 4} {
 rect m4 [expr {$x(SUMN) - 1.2}] [expr {$ytr + 1.0}] [expr {$x(SUMN) + 1.35}] [expr {$my(8) + 0.3}]
 hwire m4 $my(8) [expr {$mx(12) + 3.6}] [expr {$x(SUMN) + 1.2}] 0.6
 
+# The clock tracks no longer pass under SUMP's riser, which now sees the substrate there as
+# SUMN's does, and SUMP came out 1.4 fF heavier. The strip under the SUMN spine runs on down
+# over SUMN's riser, around its via stack, to make that up.
+rect m4 [expr {$x(SUMN) + 0.9}] [expr {$ytr - 12.0}] [expr {$x(SUMN) + 1.35}] [expr {$ytr + 1.1}]
+rect m4 [expr {$x(SUMN) - 0.6}] [expr {$ytr - 12.0}] [expr {$x(SUMN) + 1.35}] [expr {$ytr - 0.9}]
+
 # top-plate lines out to their spines: summing nodes on metal 5, top plates on metal 4
 foreach key [array names line] {
     lassign [split $key ,] net y
@@ -760,15 +766,50 @@ foreach {riser channels} $risers {
     vwire m3 $x($riser) [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.4
 }
 
-# ports on the edges
-set left {VSS A REFN A VCMI A INP A P1 BL P2 BL RST BL P1D BL P2DN BL P2DP BL
-    TRIM0 BL TRIM1 BL TRIM2 BL TRIM3 BL TRIM4 BL REFP BU VDDA BU P1DB C P2DPB C P2DNB C RSTB C}
+# supplies, references and the inputs on the side edges
+set left {VSS A REFN A VCMI A INP A REFP BU VDDA BU}
 foreach {net channel} $left {
     pin $channel $net 0.0
     tag $net m2 0.3 $track($channel,$net)
 }
 pin A INN $width
 tag INN m2 [expr {$width - 0.3}] $track(A,INN)
+
+# Clocks and trim bits come up from the bottom edge on metal 4, in two groups placed alike
+# about the centre: the left one over OUTN's tracks and the right one over OUTP's, clear of
+# the trim risers. Grounded metal 3 under each group screens channels A and BU, where the
+# summing nodes and the outputs run, so that a clock riser sees neither side. Entering at the
+# left edge, the clock tracks had crossed the risers of the P side alone. The shields are wide
+# metal, so they keep 0.45 um from the trim risers.
+set bottom {
+    0 {P1 BL P2 BL RST BL P1D BL P2DN BL P2DP BL P1DB C P2DPB C}
+    1 {P2DNB C RSTB C TRIM0 BL TRIM1 BL TRIM2 BL TRIM3 BL TRIM4 BL}
+}
+set reach_out [expr {$x(TRIM4) + 0.2 + 0.45 + 3.6 - $width / 2.0}]
+set shields [list A VSS [expr {$track(A,VSS) - 0.4}] [expr {$track(A,TRIMB4) + 0.45}] \
+    BU VDDA [expr {$track(BU,INP) - 0.45}] [expr {$track(BU,VDDA) + 0.4}]]
+foreach {group nets} $bottom {
+    set xc [expr {$width / 2.0 + ($group ? 1 : -1) * $reach_out}]
+    set k 0
+    foreach {net channel} $nets {
+        set xr [expr {$xc + $pitch * ($k - 3.5)}]
+        set y $track($channel,$net)
+        vwire m4 $xr 0 [expr {$y + 0.2}] 0.4
+        via3 $xr $y
+        via2 $xr $y
+        rect m3 [expr {$xr - 0.2}] [expr {$y - 0.33}] [expr {$xr + 0.2}] [expr {$y + 0.33}]
+        pin $channel $net $xr
+        tag $net m4 $xr 0.3
+        incr k
+    }
+    foreach {channel net y1 y2} $shields {
+        rect m3 [expr {$xc - 3.6}] $y1 [expr {$xc + 3.6}] $y2
+        foreach dx {-3.0 0.0 3.0} {
+            via2 [expr {$xc + $dx}] $track($channel,$net)
+            pin $channel $net [expr {$xc + $dx}]
+        }
+    }
+}
 
 # metal 2 along each track, and a check that nets sharing a track keep apart
 foreach key [lsort [array names pins]] {
