@@ -4,21 +4,26 @@ int1_ac: Int1 op-amp, open loop under the integrating phase's load
 .include ../build/netlist/et_bias.spice
 .include ../build/netlist/et_int1_ota.spice
 .include ../build/netlist/et_int1_sc.spice
+.include ../spice/et_int1.spice
 
-* clocked copy in its integrator loop
+* One copy of Int1 runs the clocked transient in its loop and is then frozen in phase 2 for the
+* AC and noise analyses. A source's transient function sets the transient's operating point,
+* and its dc value, the phase-2 level, sets that of every later analysis.
+
+* the op-amp
 vddat vddat 0 {vdd}
 * the bias cell on its own supply; IB2 feeds a diode as Int2's would
 vbiast vbiast 0 {vdd}
 xbiast vbiast 0 ibt ib2t et_bias
 xib2t ib2t ib2t vbiast vbiast sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-xt vddat 0 sumpt sumnt outpt outnt vcmot ibt p1t p1bt p2t p2bt rstt rstbt et_int1_ota
+xt vddat 0 inpx innx outpt outnt vcmot ibt p1t p1bt p2t p2bt rstt rstbt et_int1_ota
 
-vp1 p1s 0 pulse(0 {vddd} 5n 2n 2n 488n 1u)
-vp1b p1bs 0 pulse({vddd} 0 5n 2n 2n 488n 1u)
-vp2 p2s 0 pulse(0 {vddd} 505n 2n 2n 488n 1u)
-vp2b p2bs 0 pulse({vddd} 0 505n 2n 2n 488n 1u)
-vrst rsts 0 pulse({vddd} 0 3.003u 2n 2n 1 2)
-vrstb rstbs 0 pulse(0 {vddd} 3.003u 2n 2n 1 2)
+vp1 p1s 0 dc 0 pulse(0 {vddd} 5n 2n 2n 488n 1u)
+vp1b p1bs 0 dc {vddd} pulse({vddd} 0 5n 2n 2n 488n 1u)
+vp2 p2s 0 dc {vddd} pulse(0 {vddd} 505n 2n 2n 488n 1u)
+vp2b p2bs 0 dc 0 pulse({vddd} 0 505n 2n 2n 488n 1u)
+vrst rsts 0 dc 0 pulse({vddd} 0 3.003u 2n 2n 1 2)
+vrstb rstbs 0 dc {vddd} pulse(0 {vddd} 3.003u 2n 2n 1 2)
 rp1 p1s p1t 50
 rp1b p1bs p1bt 50
 rp2 p2s p2t 50
@@ -26,13 +31,13 @@ rp2b p2bs p2bt 50
 rrst rsts rstt 50
 rrstb rstbs rstbt 50
 
-* DAC polarity alternates each cycle so every integration is a full step
-vp1d p1ds 0 pulse(0 {vddd} 9n 2n 2n 484n 1u)
-vp1db p1dbs 0 pulse({vddd} 0 9n 2n 2n 484n 1u)
-vdp dps 0 pulse(0 {vddd} 509n 2n 2n 484n 2u)
-vdpb dpbs 0 pulse({vddd} 0 509n 2n 2n 484n 2u)
-vdn dns 0 pulse(0 {vddd} 1509n 2n 2n 484n 2u)
-vdnb dnbs 0 pulse({vddd} 0 1509n 2n 2n 484n 2u)
+* DAC polarity alternates each cycle so every integration is a full step; held at decision high
+vp1d p1ds 0 dc 0 pulse(0 {vddd} 9n 2n 2n 484n 1u)
+vp1db p1dbs 0 dc {vddd} pulse({vddd} 0 9n 2n 2n 484n 1u)
+vdp dps 0 dc {vddd} pulse(0 {vddd} 509n 2n 2n 484n 2u)
+vdpb dpbs 0 dc 0 pulse({vddd} 0 509n 2n 2n 484n 2u)
+vdn dns 0 dc 0 pulse(0 {vddd} 1509n 2n 2n 484n 2u)
+vdnb dnbs 0 dc {vddd} pulse({vddd} 0 1509n 2n 2n 484n 2u)
 rp1d p1ds p1dt 50
 rp1db p1dbs p1dbt 50
 rdp dps dpt 50
@@ -55,7 +60,7 @@ rinn ins innt 5k
 * the SC CMFB node starts where the sampled loop settles, driven by its continuous-time equivalent
 * until a clamp lets it go at 10 ns, so twenty cycles settle what is left
 .model release sw vt=0.9 vh=0.05 ron=10 roff=1e13
-vrelease released 0 pwl(0 1.8 10n 1.8 12n 0)
+vrelease released 0 dc 0 pwl(0 1.8 10n 1.8 12n 0)
 bctlt ctlt 0 v = v(xt.vbref) + (v(outpt) + v(outnt)) / 2 - v(vcmot)
 sctlt ctlt xt.ctl released 0 release
 
@@ -64,69 +69,76 @@ vcmot0 vcmots 0 pulse({vcmo} {vcmo+vstep} 22u 10n 10n 1 2)
 rcmot vcmots vcmot 40k
 xcmot vcmot 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=1 m=1
 
-* the switched-capacitor cell of Int1, trim at code 16, and Int2's sampling load
+* the extracted switched-capacitor cell of Int1 at trim code 16, the wires between the cells and
+* Int2's sampling load
 xsct vddat 0 inpt innt refpt refnt vcmit sumpt sumnt outpt outnt p1t p1dt p1dbt p2t dpt dpbt dnt dnbt rstt rstbt
 + trim0t trim0t trim0t trim0t trim4t et_int1_sc
+xwirest 0 sumpt sumnt outpt outnt et_int1_wires
 xclp outpt 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
 xcln outnt 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
 
-* static copy for AC and noise, frozen in phase 2
-vddas vddas 0 {vdd}
-vbiass vbiass 0 {vdd}
-xbiass vbiass 0 ibs ib2s et_bias
-xib2s ib2s ib2s vbiass vbiass sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-xs vddas 0 inps inns outps outns vcmos ibs p1z p1bz p2z p2bz rstz rstbz et_int1_ota
-vp1z p1zs 0 0
-vp1bz p1bzs 0 {vddd}
-vp2z p2zs 0 {vddd}
-vp2bz p2bzs 0 0
-vrstz rstzs 0 0
-vrstbz rstbzs 0 {vddd}
-rp1z p1zs p1z 50
-rp1bz p1bzs p1bz 50
-rp2z p2zs p2z 50
-rp2bz p2bzs p2bz 50
-rrstz rstzs rstz 50
-rrstbz rstbzs rstbz 50
-
-vcmos0 vcmoss 0 {vcmo}
-rcmos vcmoss vcmos 40k
-xcmos vcmos 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=1 m=1
+* The loop is closed for the transient and broken at the op-amp's inputs for the later analyses.
+* Broken, the inputs take the differential drive, and the summing nodes end on a replica op-amp's
+* inputs, so that they keep the input capacitance they have in the loop. The control section
+* moves these links, because ngspice's voltage-controlled switch reads as open in every AC
+* analysis, whatever its control.
+rlinkp sumpt inpx 1 noisy=0
+rlinkn sumnt innx 1 noisy=0
+rdrvp drvp inpx 1e13 noisy=0
+rdrvn drvn innx 1e13 noisy=0
+rrepp sumpt inpr 1e13 noisy=0
+rrepn sumnt innr 1e13 noisy=0
 
 * differential drive, with a DC-only servo that nulls the output offset
 vdm dm 0 dc 0 ac 1
-bsrv srvin 0 v = v(outps) - v(outns)
+bsrv srvin 0 v = v(outpt) - v(outnt)
 rsrv srvin srv 1e9 noisy=0
 csrv srv 0 1
-binp inps 0 v = {vcmi} + 0.5 * (v(dm) - v(srv))
-binn inns 0 v = {vcmi} - 0.5 * (v(dm) - v(srv))
+bdrvp drvp 0 v = {vcmi} + 0.5 * (v(dm) - v(srv))
+bdrvn drvn 0 v = {vcmi} - 0.5 * (v(dm) - v(srv))
 
-* feedback capacitors load the outputs through replicas of the summing nodes
-vr045 r045s 0 0.45
-rr045 r045s r045 50
-vcmia cmia 0 {vcmi}
-xcip2 fbp outns sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-xcin2 fbn outps sky130_fd_pr__cap_mim_m3_1 W=31.5 L=31.5 MF=1 m=1
-xcsp2 fbp r045 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
-xcsn2 fbn r045 sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
-rfbp fbp cmia 1e12 noisy=0
-rfbn fbn cmia 1e12 noisy=0
-xclp2 outps 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
-xcln2 outns 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
+* the replica in phase 2, its inputs set through 1 GOhm where its outputs balance
+vddar vddar 0 {vdd}
+vbiasr vbiasr 0 {vdd}
+xbiasr vbiasr 0 ibr ib2r et_bias
+xib2r ib2r ib2r vbiasr vbiasr sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
+xr vddar 0 inpr innr outpr outnr vcmor ibr p1r p1br p2r p2br rstr rstbr et_int1_ota
+vcmor vcmor 0 {vcmo}
+vp1r p1rs 0 0
+vp1br p1brs 0 {vddd}
+vp2r p2rs 0 {vddd}
+vp2br p2brs 0 0
+vrstr rstrs 0 0
+vrstbr rstbrs 0 {vddd}
+rp1r p1rs p1r 50
+rp1br p1brs p1br 50
+rp2r p2rs p2r 50
+rp2br p2brs p2br 50
+rrstr rstrs rstr 50
+rrstbr rstbrs rstbr 50
+bsrvr srvrin 0 v = v(outpr) - v(outnr)
+rsrvr srvrin srvr 1e9 noisy=0
+csrvr srvr 0 1
+bsetp setp 0 v = {vcmi} - 0.5 * v(srvr)
+bsetn setn 0 v = {vcmi} + 0.5 * v(srvr)
+rsetp setp inpr 1e9 noisy=0
+rsetn setn innr 1e9 noisy=0
 
-* SC CMFB node held at the settled value; the low value opens the loop
+* SC CMFB nodes held at the settled value once the loop is broken; the low value opens the
+* measured copy's loop
 vhold hold 0 dc 0
-rhold xs.ctl hold 1e8 noisy=0
+rhold xt.ctl hold 1e13 noisy=0
+rholdr xr.ctl hold 1e8 noisy=0
 
 * first-stage CMFB mirror node; the low value opens that loop
 vkill kill 0 dc 0
-rkill xs.ncm kill 1e15 noisy=0
+rkill xt.ncm kill 1e15 noisy=0
 
 * common-mode probes
-icmo1 0 outps dc 0 ac 0
-icmo2 0 outns dc 0 ac 0
-icmf1 0 xs.g2p dc 0 ac 0
-icmf2 0 xs.g2n dc 0 ac 0
+icmo1 0 outpt dc 0 ac 0
+icmo2 0 outnt dc 0 ac 0
+icmf1 0 xt.g2p dc 0 ac 0
+icmf2 0 xt.g2n dc 0 ac 0
 
 .control
 set num_threads=1
@@ -147,19 +159,30 @@ let cm_step_ratio = sqrt(abs((cm1 - cmend) / (cm0 - cmend)))
 set idd_ua = "$&idd_ua"
 set cm_step_ratio = "$&cm_step_ratio"
 set ctl_hold = "$&ctlhold"
-alter vhold dc = ctlhold
 
-* operating point of the static copy
+* loop broken, SC CMFB node held
+alter rlinkp = 1e13
+alter rlinkn = 1e13
+alter rdrvp = 1
+alter rdrvn = 1
+alter rrepp = 1
+alter rrepn = 1
+alter vhold dc = ctlhold
+alter rhold = 1e8
+
+* operating point frozen in phase 2
 save all
 op
-let ncm0 = v(xs.ncm)
-let cmstatic = (v(outps) + v(outns)) / 2
+let ncm0 = v(xt.ncm)
+let cmstatic = (v(outpt) + v(outnt)) / 2
+let sumstatic = (v(sumpt) + v(sumnt)) / 2
 set cmstatic = "$&cmstatic"
+set sumstatic = "$&sumstatic"
 alter vkill dc = ncm0
 
 * open-loop differential gain
 ac dec 20 1 1g
-let vo = v(outps) - v(outns)
+let vo = v(outpt) - v(outnt)
 let adb = db(vo)
 let aph = cph(vo) * 180 / pi
 meas ac gain_db find adb at=1
@@ -179,10 +202,10 @@ alter @vdm[acmag] = 0
 alter @icmo1[acmag] = 1
 alter @icmo2[acmag] = 1
 ac dec 20 1 1g
-let zcl = (v(outps) + v(outns)) / 2
+let zcl = (v(outpt) + v(outnt)) / 2
 alter rhold = 1e-3
 ac dec 20 1 1g
-let zol = (v(outps) + v(outns)) / 2
+let zol = (v(outpt) + v(outnt)) / 2
 let t2 = zol / ac2.zcl - 1
 let t2db = db(t2)
 let t2ph = cph(t2) * 180 / pi
@@ -198,10 +221,10 @@ alter @icmo2[acmag] = 0
 alter @icmf1[acmag] = 1
 alter @icmf2[acmag] = 1
 ac dec 20 1 1g
-let zcl = (v(xs.g2p) + v(xs.g2n)) / 2
+let zcl = (v(xt.g2p) + v(xt.g2n)) / 2
 alter rkill = 1e-3
 ac dec 20 1 1g
-let zol = (v(xs.g2p) + v(xs.g2n)) / 2
+let zol = (v(xt.g2p) + v(xt.g2n)) / 2
 let t1 = zol / ac4.zcl - 1
 let t1db = db(t1)
 let t1ph = cph(t1) * 180 / pi
@@ -215,7 +238,7 @@ alter @icmf2[acmag] = 0
 
 * input-referred noise density at 100 kHz
 alter @vdm[acmag] = 1
-noise v(outps, outns) vdm lin 1 100k 100k
+noise v(outpt, outnt) vdm lin 1 100k 100k
 let noise_nv = inoise_spectrum * 1e9
 
 echo "gain_db = $gain_db"
@@ -226,6 +249,6 @@ echo "cm2_pm_deg = $cm2_pm_deg"
 echo "cm_step_ratio = $cm_step_ratio"
 echo "idd_ua = $idd_ua"
 echo "noise_nv = $&noise_nv"
-echo "held SC CMFB node $ctl_hold V, static output common mode $cmstatic V"
+echo "held SC CMFB node $ctl_hold V, static output common mode $cmstatic V, summing nodes $sumstatic V"
 .endc
 .end
