@@ -191,6 +191,37 @@ Trim unit over the capacitor corners (et_int1_sc)
    ff_hot, 0.0533% at ss_cold) against the plan's 2% span-error budget. The locked trim rows hold
    with margin at every corner, so the budget miss is recorded here and not mended.
 
+Clock tracks across the P-side risers (et_int1_sc)
+   Every control port entered at the left edge, so the metal 2 clock tracks ran from that edge
+   across the P side's metal 3 risers (SUMP, TP, OUTN, BP, XP) and ended short of the N side's.
+   The extraction gave SUMP 0.86 fF to the clocks against 0.10 fF for SUMN, and OUTN 0.90 fF
+   against 0.39 fF for OUTP, and the charge-transfer bench read an unchopped offset of -121 uV at
+   tt, almost all of it from the switches. The clocks and trim bits now come up from the bottom
+   edge on metal 4, in two groups placed alike about the centre, one over OUTN's tracks and one
+   over OUTP's, each over grounded metal 3. Each pair now differs by no more than 0.02 fF to the
+   clocks (SUMP and SUMN 0.13 and 0.14 fF, OUTN and OUTP 0.41 fF each), and the unchopped offset
+   is +9.4 uV (``make coupling``, and ``signoff sim signoff/ellipse_tally.toml transfer --corner
+   tt``, 2026-12-23). The supplies, references and inputs stay on the side edges.
+
+Summing nodes unbalanced again (et_int1_sc)
+   With no clock tracks under it, SUMP's riser sees the substrate as SUMN's does, and SUMP came out
+   1.4 fF heavier to the static nets. The grounded metal 4 strip under the SUMN spine now runs
+   12 um further down over SUMN's riser, around its via stack. To VSS, VDDA, REFP, REFN and VCMI
+   together, the summing nodes now differ by 0.12 fF, the outputs by 1.07 fF and the top plates by
+   0.14 fF. The bottom plates differ by 11.3 fF (11.2 fF before), which the reference and input
+   switches drive, so it moves no charge into the summing nodes.
+
+Reset switch on one side (et_int1_ota)
+   The reset switch stood to the right of the second stage, so g2p's track ran beside the lowest
+   clock track of the CMFB switches (2.02 fF to P2B against 0.12 fF for g2n), and the clocks,
+   entering at the right edge, crossed only the OUTN and g2n trunks (OUTN 1.15 fF against OUTP
+   0.39 fF). The reset switch now has a level of its own, centred between the g2p and g2n trunks,
+   with a VSS and a VDDA line between its tracks and the clock tracks, and the clock tracks run on
+   to the left edge across both trunks. g2p and g2n now see 0.84 and 0.83 fF of clock, OUTP and
+   OUTN 0.67 fF each (``make coupling``, 2026-12-23). Clock by clock a remainder is left: RST
+   0.33 against 0.27 fF, P2B 0.09 against 0.14 fF. The cell is 76 x 149 um, and its own gain row
+   gives 96.42 dB at tt and 91.77 dB at ff_hot.
+
 Bias reference
 --------------
 
@@ -265,6 +296,30 @@ Chopper residual near the bench's numerical floor
    A change of the start that no physical asymmetry follows moves the figure by 0.4 uV, so the
    bench resolves the chopper's asymmetry to about 1 uV. The row is printed only; the chopped
    offset row (50 uV, model) is far above that floor.
+
+int1_ac on the extracted switched-capacitor cell
+   int1_ac loaded a static copy of the op-amp with ideal MIM capacitors in place of Ci, Cs and the
+   trim array, about 40% less than the extracted cell and its wires. It now keeps one copy of
+   Int1: the copy runs the clocked transient in its loop, and the sources' dc values then hold it
+   in phase 2 for the AC and noise analyses. The loop is broken at the op-amp's inputs, which take
+   the drive, while the extracted et_int1_sc, the wires between the cells (et_int1_wires) and
+   Int2's sampling capacitors load the outputs. The summing nodes end on the inputs of a replica
+   op-amp, so that they keep the op-amp's input capacitance (about 0.13 pF each). The control
+   section moves the loop links as resistors, because an ngspice switch read as open in every AC
+   analysis. At tt the unity-gain bandwidth falls from 24.5 to 22.4 MHz and the phase margin from
+   88.9 to 83.4 deg. The worst figures over the four corners are 85.9 dB (ff_hot), 17.4 MHz
+   (ss_cold), 83.4 deg (ff_hot) and 97.1 and 127.6 deg for the two common-mode loops
+   (``signoff sim signoff/ellipse_tally.toml int1_ac --corner C`` at each corner, 2026-12-23).
+   A first version with a separate static copy took 2.8 times as long, and the single copy runs
+   8% to 19% faster than the old deck.
+
+Wire loads of Int1 estimated from the drawn pins
+   The loads between and beyond the two drawn cells sit in a subcircuit of their own,
+   et_int1_wires, which et_int1 instantiates and int1_ac places beside the cells. A 0.3 um metal 3
+   line between grounded metal 2 and metal 4 gives about 0.28 fF/um (0.30 fF/um in a Magic test
+   layout that is not kept): 20 fF on each summing node, 29 fF on each output between the cells
+   and 22 fF for the run on to Int2 and the adder, which are not drawn yet and so are estimated,
+   and 0.07 fF at each of the three crossings of OUTP and SUMP that the pin orders force.
 
 Hold resistor too large (int1_ac)
    Holding the SC CMFB control node through 1e12 Ohm lost to junction leakage, and the gain read
@@ -507,6 +562,78 @@ Trim step from the schematic
    same inputs and takes the die's own step from the two fits. With the test's parts, whose step
    is 7% below or 2% above the schematic's, it picks the best code at every gain across the
    span, where the schematic's step picks code 3 for a part whose best code is 2.
+
+INL read at every step edge
+   Against the line through the results at -0.9 and +0.9 FS, the ideal loop (schematic
+   coefficients, OSR 256) read 1.1796 LSB14 on 1801 inputs, 1.2083 on 7201 and on 28801, and
+   1.2750 on 115201. The grids of 7201 and 28801 agree only because their worst input is a point
+   that both contain. The chopped result is a staircase of about 600,000 steps over the span,
+   2.7 uV wide on average, and its largest deviation lies at a step edge, which a grid under-reads
+   by up to one spacing. Holding the figure within 0.02 LSB14 would need about 1.6 million inputs,
+   beyond 40 s a corner. The model now cuts the input span wherever a decision changes, which is
+   exact because y rises with the input under a fixed run of decisions, and the deviation is read
+   at both edges of every step. The ideal loop reads 1.3143 LSB14 that way (598,948 steps), the
+   same whether the crossings are found from pieces of 100 uV or 20 uV (``make stretch``,
+   2026-12-23). The inl bench checks its 200 worst steps and 2000 drawn ones against direct runs
+   of the model. At tt it prints inl14 1.3156 LSB on the end-point line, 1.3435 on the
+   least-squares line, 0.1193 for the analog result (the circuit's own bend) and 1.3143 for the
+   ideal loop (quantisation), in 29 s of model time (``signoff sim signoff/ellipse_tally.toml inl
+   --corner tt``, 2026-12-23). Against the true line the ideal loop reads 1.1415 LSB14. Int1's
+   state reaches 0.674 V and Int2's 0.337 V at the step edges, against 0.667 and 0.337 V on a grid.
+
+Fifteen bits: loop gains (first attempt)
+   The ideal loop at OSR 256 was run over (k1, k2) = (a1 c1, a2 c1 c2) from 0.30 to 2.00 in steps
+   of 0.05 and from 0.05 to 1.00 in steps of 0.025, c1 and c2 kept. A pair counted only while
+   Int1 stayed within 1.5 Vr c1 = 0.675 V and Int2 within 5 Vr c1 c2 = 0.337 V at every step. The
+   best pair, k1 = 0.65 and k2 = 0.175, gives 1.957 LSB15 on the end-point line (1.957 on the true
+   line), against 2.629 (2.283) for the schematics' pair (0.750, 0.199). Missed (``make stretch``,
+   2026-12-23).
+
+Fifteen bits: fixed offset after the chopper (second attempt)
+   A constant input-referred offset of 0.5 to 5 mV was added in both halves with the same sign
+   after the chopper, so that chopping cancels it. The ideal loop is best at 2.0 mV with 1.452
+   LSB15 (1.420 on the true line), and with tt's circuit terms at 1.5 mV with 1.370 (1.798 on the
+   true line). The offset also takes Int2 to 0.368 V at 2 mV, beyond its 0.337 V. Missed (``make
+   stretch``, 2026-12-23).
+
+Fifteen bits: three-level quantiser (third attempt)
+   Two comparators at y = -t and +t give d in {-1, 0, +1}, the DAC's zero level shorts each Cs
+   pair's bottom plates, and the decimation is unchanged. On the ideal loop, INL15 on the
+   end-point line is 2.112, 1.070, 0.680, 0.715, 0.787, 0.856 and 0.986 LSB for t = 0.10, 0.15,
+   0.175, 0.20, 0.225, 0.25 and 0.30 V. At t = 0.2 V Int1 reaches 0.446 V and Int2 0.200 V, and
+   thresholds moved 20 mV either way give 0.61 to 0.77 LSB. With tt's circuit terms it reads
+   0.765 LSB (1.009 against the least-squares line), while against the true line the figures stay
+   at 1.2 to 1.6, set by the end results (``python3 -m ellipse_tally.stretch --only quantiser
+   --errors`` on the errors of the inl run at tt, 2026-12-23). It is the only attempt that reaches
+   the row, by 0.23 LSB15 and at tt alone. The circuit would need a second comparator with its own
+   threshold of about 0.2 V at y (et_comp), a three-way gating of the DAC phases (et_clkgen), a
+   switch shorting each Cs pair's bottom plates (et_int1_sc) and a signed two-bit decision into
+   the decimator (et_seq). The other three corners, and moved thresholds together with the
+   circuit terms, must run in the model before it is built, so the row stays open.
+
+Noise at the corner's MIM capacitance
+   The noise estimate took Cs and Cs2 at the nominal MIM value at every corner. It now reads the
+   corner's capacitance per area and edge growth from two MIM squares (10 and 40 um) simulated
+   with the corner's models, and applies them to the schematics' capacitors. At ff_hot Cs is
+   863 fF against 1003.5 fF: kT/C goes from 7.02 to 7.57 uV and the total from 9.80 to
+   10.21 uVrms, while tt is unchanged at 9.21 uVrms (``signoff sim signoff/ellipse_tally.toml
+   noise --corner tt`` and ``--corner ff_hot``, 2026-12-23; the ff_hot figure before is the same
+   run's densities with the nominal capacitors).
+
+Summing-node parasitic in the model
+   The parasitic of each summing node was added unscaled to 1 + c. It is given against Cs and sits
+   on the summing node in both phases, so the step is now v[n+1] + (1 + c (1 + p)) s(v[n+1]) =
+   v[n] + (1 + c p) s(v[n]) + charge. No bench feeds it yet, so no figure moved.
+
+Int2's offset left out of the unchopped offset
+   Int2 integrates c2 (v1 - o2) each clock, and its reset holds its summing nodes at VCMI with its
+   outputs shorted, so its output starts at -(1 + c2 p2) o2. It refers to the input as
+   -o2 (c2 N + 1 + c2 p2) / (c1 c2 N (N - 1) / 2), about -0.016 o2 at OSR 256, and chopping
+   cancels it. The offset bench takes o2 from two operating points of Int2's op-amp (0.9 s). At
+   ss_hot, samples 1 and 2 moved the unchopped offset from 2527.9 to 2583.4 uV (o2 = +3443 uV) and
+   from 987.9 to 945.8 uV (o2 = -2614 uV), with the chopped offset unchanged (``signoff sim
+   signoff/ellipse_tally.toml offset --corner ss_hot --samples 2``, 2026-12-23). Int2's deck holds
+   other instances than the chopper bench's, so its sample k is another die's Int2.
 
 Trim inputs spread over 2 mV
    With the two inputs each spread over +-1 mV, the trim procedure's fit erred by 0.0016% rms and
