@@ -221,46 +221,56 @@ def plot_trim(runs, path):
     return ", ".join(str(source) for source in sources)
 
 
-# gain error before and after trim
+# gain error before and after trim, across the trim span
 
-def gain_errors(runs):
-    """{corner: (samples, before, after)} from the gain_pretrim and gain_trimmed rows."""
+SPAN = {"m075": "-0.75%", "m040": "-0.40%", "p040": "+0.40%", "p075": "+0.75%"}
+
+
+def sample_points(run, corner):
+    points = sorted((Path(run) / "spec" / "trim").glob(f"{corner}_sample_*"), key=lambda path: int(path.name.split("_")[-1]))
+    if not points:
+        raise PlotError(f"{run} holds no trim samples at {corner}")
+    return [point.name for point in points]
+
+
+def span_errors(runs):
+    """{corner: {reference error: (before, after)}} over the samples, the die's own references as "0"."""
     errors = {}
     for corner, run in runs.items():
-        values = read_values(run)
-        samples = sorted(sample for row, where, sample in values if row == "gain_trimmed" and where == corner)
-        if not samples:
-            raise PlotError(f"{run} holds no gain_trimmed values at {corner}")
-        missing = [sample for sample in samples if ("gain_pretrim", corner, sample) not in values]
-        if missing:
-            raise PlotError(f"{run} holds no gain_pretrim value at {corner} for samples {missing}")
-        before = [values["gain_pretrim", corner, sample] for sample in samples]
-        after = [values["gain_trimmed", corner, sample] for sample in samples]
-        errors[corner] = (np.array(samples), np.array(before), np.array(after))
+        table = {name: ([], []) for name in ("0", *SPAN)}
+        for point in sample_points(run, corner):
+            log = run_file(run, "trim", point, "command.log")
+            values = printed(log)
+            before, after = require(values, log, "pre_err_pct_fs", "post_err_pct_fs")
+            table["0"][0].append(before)
+            table["0"][1].append(after)
+            for name in SPAN:
+                before, after = require(values, log, f"span_{name}_pre_pct_fs", f"span_{name}_err_pct_fs")
+                table[name][0].append(before)
+                table[name][1].append(after)
+        errors[corner] = {name: (np.array(before), np.array(after)) for name, (before, after) in table.items()}
     return errors
 
 
-def plot_gain_errors(runs, path):
-    errors = gain_errors(runs)
-    figure, (left, right) = new_figure(340, columns=2)
-    for corner, (samples, before, after) in errors.items():
+def plot_span(runs, path):
+    errors = span_errors(runs)
+    figure, axis = new_figure(360)
+    for corner, table in errors.items():
         color, marker = STYLES.get(corner, ("k", "."))
-        left.plot(samples, before, linestyle="none", color=color, marker=marker, markersize=4,
-                  markerfacecolor="none", label=corner)
-        right.plot(samples, after, linestyle="none", color=color, marker=marker, markersize=4, label=corner)
-    top = max(GAIN_LIMIT_PCT_FS, *(np.max(before) for _, before, _ in errors.values())) * 1.15
-    left.set_title("before trim (code 16)", fontsize=9)
-    right.set_title("after one trim at 1.8 V, 27 C", fontsize=9)
-    right.axhline(GAIN_LIMIT_PCT_FS, color="C3", linewidth=0.8, linestyle="--")
-    left.set_ylabel("gain error (% FS)")
-    for axis in (left, right):
-        axis.set_xlabel("mismatch sample")
-        axis.set_ylim(0, top)
-        axis.grid(True, color="0.9", linewidth=0.5)
-    right.legend(fontsize=8, loc="center", ncol=2)
+        for index, (before, after) in enumerate(table.values()):
+            axis.plot(before, after, linestyle="none", color=color, marker=marker, markersize=3,
+                      markerfacecolor="none", label=corner if index == 0 else None)
+    axis.axhline(GAIN_LIMIT_PCT_FS, color="C3", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("gain error before trim, code 16 (% FS)")
+    axis.set_ylabel("gain error after one trim (% FS)")
+    axis.set_title("Trim at 1.8 V and 27 C, own references and reference errors of "
+                   + ", ".join(SPAN.values()), fontsize=9)
+    axis.set_ylim(0, GAIN_LIMIT_PCT_FS * 1.2)
+    axis.grid(True, color="0.9", linewidth=0.5)
+    axis.legend(fontsize=8, loc="upper center", ncol=4)
     save(figure, path)
-    return ", ".join(f"{Path(run) / 'spec' / 'values.csv'} ({corner}, {len(samples)} samples)"
-                     for (corner, run), (samples, _, _) in zip(runs.items(), errors.values()))
+    return ", ".join(f"{Path(run) / 'spec' / 'trim'} ({corner}, {len(table['0'][0])} samples)"
+                     for (corner, run), table in zip(runs.items(), errors.values()))
 
 
 # inl
@@ -327,7 +337,7 @@ def main(argv=None):
         made["inl_osr256.png"] = plot_inl(inl, arguments.figures / "inl_osr256.png")
         trims = trim_runs(arguments.trim, arguments.build, arguments.corners.split(","))
         made["trim_transfer.png"] = plot_trim(trims, arguments.figures / "trim_transfer.png")
-        made["trim_gain_error.png"] = plot_gain_errors(trims, arguments.figures / "trim_gain_error.png")
+        made["trim_span.png"] = plot_span(trims, arguments.figures / "trim_span.png")
     except (PlotError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
