@@ -42,6 +42,10 @@ class Timing:
     def rise(self, cycle):
         return self.first_rise + cycle * self.period
 
+    def cycle(self, instant):
+        """The cycle whose CLK rise is nearest to instant."""
+        return int(round((instant - self.first_rise) / self.period))
+
     @property
     def start_window(self):
         """START is high across the CLK rise of start_cycle, the first after the 12-cycle power-up reset."""
@@ -136,6 +140,12 @@ def decisions(time, level, instants, threshold):
     return np.where(values > threshold, 1, -1)
 
 
+def reading(timing, cycle, n):
+    """When decision n of the half whose RST fell after the CLK rise of cycle is read: 100 ns after
+    the rise of cycle n + 1. n = -1 is the decision held over from reset."""
+    return timing.rise(cycle + n + 1) + 100e-9
+
+
 def halves(data, timing, threshold):
     """The decisions of each half as the architecture defines them, from the waveforms alone.
 
@@ -155,10 +165,10 @@ def halves(data, timing, threshold):
 
     result = []
     for number, fall in enumerate(falls):
-        cycle = int(round((fall - timing.first_rise) / timing.period))
+        cycle = timing.cycle(fall)
         if not 0 < fall - timing.rise(cycle) < 0.1 * timing.period:
             raise RuntimeError(f"RST fell at {fall * 1e6:.4f} us, not just after a CLK rise")
-        instants = np.array([timing.rise(cycle + n + 1) for n in range(timing.count)]) + 100e-9
+        instants = np.array([reading(timing, cycle, n) for n in range(timing.count)])
         ends = [rise for rise in rst_rises if rise > fall]
         if not ends or ends[0] < timing.rise(cycle + timing.count) - 1e-9:
             raise RuntimeError(f"RST rose again before decision {timing.count - 1} of half {number} was read")
@@ -172,7 +182,7 @@ def halves(data, timing, threshold):
 def residue(data, timing, fall):
     """Int2's differential output at the end of the last integration of the half that RST's fall
     at fall starts: the phase 2 of decision count - 1, just before the CLK rise that reads it."""
-    cycle = int(round((fall - timing.first_rise) / timing.period))
+    cycle = timing.cycle(fall)
     instant = timing.rise(cycle + timing.count) - 0.02 * timing.period
     return float(np.interp(instant, data[:, 0], data[:, 5] - data[:, 6]))
 

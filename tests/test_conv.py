@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from ellipse_tally import model
-from ellipse_tally.conv import Timing, crossings, decisions, deck, halves, residue, unquantised
+from ellipse_tally.conv import Timing, crossings, decisions, deck, halves, reading, residue, unquantised
 from ellipse_tally.modulator import Coefficients
 
 TIMING = Timing(count=4)
@@ -82,6 +82,13 @@ def test_deck_drives_only_power_on_start_and_static_pins():
     # RST and CHOP come from et_seq's output bridge, never from a source
     assert "vrst" not in text and "vchop" not in text
     assert 'sim_args=["/tmp/et_seq.vvp"]' in text
+
+
+def test_held_over_decision_is_read_one_cycle_before_decision_0():
+    timing = Timing()
+    assert reading(timing, 15, -1) == pytest.approx(timing.rise(15) + 100e-9)
+    assert reading(timing, 15, 0) == pytest.approx(timing.rise(16) + 100e-9)
+    assert timing.cycle(timing.rise(15) + 1.5e-9) == 15 and timing.cycle(timing.rise(82) - 0.3e-6) == 82
 
 
 def test_decisions_are_read_at_the_sampling_instants():

@@ -65,10 +65,10 @@ def ideal(name, vin_fs, osr_sel, offset=0.0, **options):
     return Case(name, osr_sel, plain, swapped, **options)
 
 
-def recorded():
+def recorded(path=HERE / TRACE):
     """The transistor run's decisions, with the levels it held over from reset."""
     halves = {"plain": {}, "swapped": {}}
-    for line in (HERE / TRACE).read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         if not line.strip() or line.startswith("#"):
             continue
         half, index, level = line.split()
@@ -76,7 +76,7 @@ def recorded():
     held, bits = [], []
     for half in ("plain", "swapped"):
         if sorted(halves[half]) != list(range(-1, 64)):
-            raise ValueError(f"{TRACE}: the {half} half is incomplete")
+            raise ValueError(f"{Path(path).name}: the {half} half is incomplete")
         held.append(halves[half][-1])
         bits.append(np.array([halves[half][n] for n in range(64)]))
     return Case("conv_tt_p07_osr64", 0, *bits, held=tuple(held), idle=1)
