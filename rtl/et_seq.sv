@@ -28,11 +28,14 @@ module et_seq (
     // the swapped half is subtracted, so its decisions enter with the opposite sign
     logic signed [9:0] step;
     logic signed [17:0] sum;
-    logic [7:0] last;
+    logic last;
 
     assign step = (d ^ half) ? 10'sd1 : -10'sd1;
     assign sum = second + 18'(first);
-    assign last = osr ? 8'd255 : 8'd63;
+
+    // written so that an unknown osr ends each half at 255 in simulation, one of the two counts
+    // that silicon can take, where a compare with an unknown count would never end the half
+    assign last = count == 8'd255 || (!osr && count == 8'd63);
 
     // por_n is asserted at once and released through a synchronizer, so that every flip-flop
     // leaves reset on the same CLK rise; the power-up reset counts the synchronizer's cycles
@@ -103,7 +106,7 @@ module et_seq (
                     first <= first + step;
                     second <= sum;
                     count <= count + 8'd1;
-                    if (count == last) begin
+                    if (last) begin
                         rst <= 1'b1;
                         timer <= '0;
                         if (half) begin

@@ -29,8 +29,8 @@ module et_seq_tb;
     logic signed [17:0] result = '0;
 
     // the case being run
-    string name;
-    int osr_select, idle, osr_flip, start_again, por_at, expected, count;
+    string name, x_input;
+    int osr_select, idle, osr_flip, start_again, por_at, x_at, expected, count;
     logic held [2];
     logic bits [2][256];
     bit failed;
@@ -107,22 +107,32 @@ module et_seq_tb;
         return held[1];
     endfunction
 
-    // cycle k runs from the k-th CLK rise after the one that sampled START (k = 0)
+    // true when the case drives this input unknown for the cycle after the CLK fall of cycle k
+    function automatic bit x_driven(string port, int k);
+        return x_input == port && x_at == k;
+    endfunction
+
+    // cycle k runs from the k-th CLK rise after the one that sampled START (k = 0); idle cycles
+    // count back from k = -1
     task automatic convert();
         logic [3:0] level;
+        logic osr_level;
         int finish;
         finish = 2 * RESET_CYCLES + 2 * count;
         failed = 0;
 
+        osr_level = osr_sel;
         for (int cycle = 0; cycle < idle; cycle++) begin
-            start = 1'b0;
+            start = x_driven("start", cycle - idle - 1) ? 1'bx : 1'b0;
+            osr_sel = x_driven("osr_sel", cycle - idle - 1) ? 1'bx : osr_level;
             d = held[0];
             @(negedge clk);
             #DRIVE expect_levels("idle", cycle, 1, 0, 0, done_level, result);
         end
 
         start = 1'b1;
-        osr_sel = osr_select[0];
+        osr_level = osr_select[0];
+        osr_sel = x_driven("osr_sel", -1) ? 1'bx : osr_level;
         d = held[0];
         for (int k = 0; k <= finish; k++) begin
             @(negedge clk);
@@ -137,11 +147,13 @@ module et_seq_tb;
             end
             if (k == finish)
                 break;
-            start = k == start_again;
+            start = x_driven("start", k) ? 1'bx : k == start_again;
             if (k == osr_flip)
-                osr_sel = ~osr_sel;
+                osr_level = ~osr_level;
+            osr_sel = x_driven("osr_sel", k) ? 1'bx : osr_level;
             d = decision(k);
         end
+        osr_sel = osr_level;
 
         cases++;
         failures += failed;
@@ -184,8 +196,10 @@ module et_seq_tb;
         while ($fgets(line, file) != 0) begin
             if (line.len() == 0 || line[0] == "#" || line == "\n")
                 continue;
-            if ($sscanf(line, "case %s %d %d %d %d %d %d", name, osr_select, idle, osr_flip, start_again,
-                        por_at, expected) != 7 || osr_select < 0 || osr_select > 1 || idle < 0)
+            if ($sscanf(line, "case %s %d %d %d %d %d %s %d %d", name, osr_select, idle, osr_flip, start_again,
+                        por_at, x_input, x_at, expected) != 9 || osr_select < 0 || osr_select > 1 || idle < 0 ||
+                (x_input != "none" && x_input != "start" && x_input != "osr_sel") || (x_input == "start" && x_at == -1) ||
+                (x_input != "none" && x_at < -idle - 1))
                 garbled(line);
             count = osr_select ? 256 : 64;
             read_half(file, 0);

@@ -38,11 +38,24 @@ def test_expected_result_is_plain_minus_swapped():
 def test_case_text_holds_the_reset_decision_then_the_bits():
     plain = np.array([1, -1] * 32)
     lines = Case("hand", 0, plain, -plain, held=(-1, 1), idle=4, osr_flip=7).text().splitlines()
-    assert lines[0] == "case hand 0 4 7 -1 -1 64"
+    assert lines[0] == "case hand 0 4 7 -1 -1 none -1 64"
     assert lines[1] == "half 0 " + "10" * 32
     assert lines[2] == "half 1 " + "01" * 32
     # without a held level the comparator's first decision is held over from reset
     assert Case("hand", 0, -plain, plain).text().splitlines()[1].startswith("half 0 01")
+
+
+def test_case_text_names_the_unknown_input():
+    plain = np.array([1, -1] * 32)
+    line = Case("hand", 0, plain, -plain, idle=2, x_input="osr_sel", x_at=-3).text().splitlines()[0]
+    assert line == "case hand 0 2 -1 -1 -1 osr_sel -3 64"
+
+
+@pytest.mark.parametrize("x_input, x_at", [("start", -1), ("start", -4), ("osr_sel", -4), ("d", 5)])
+def test_unknown_input_outside_the_case_fails(x_input, x_at):
+    plain = np.array([1, -1] * 32)
+    with pytest.raises(ValueError):
+        Case("hand", 0, plain, -plain, idle=2, x_input=x_input, x_at=x_at).text()
 
 
 def test_half_of_the_wrong_length_fails():
@@ -78,6 +91,14 @@ def test_garbled_or_truncated_output_fails(broken):
 
 def test_garbled_case_file_fails(tmp_path):
     text = (CASES / "seq_cases.txt").read_text().replace("half 1 111", "half 1 1x1", 1)
+    (tmp_path / "cases.txt").write_text(text)
+    with pytest.raises(BenchError):
+        run(tmp_path, tmp_path / "cases.txt")
+
+
+@pytest.mark.parametrize("old, new", [(" none -1 ", " clk -1 "), (" none -1 ", " start -1 "), (" none -1 ", " ")])
+def test_case_line_with_a_bad_unknown_input_fails(tmp_path, old, new):
+    text = (CASES / "seq_cases.txt").read_text().replace(old, new, 1)
     (tmp_path / "cases.txt").write_text(text)
     with pytest.raises(BenchError):
         run(tmp_path, tmp_path / "cases.txt")
