@@ -8,6 +8,7 @@ mkdir -p "$out/orfs"
 out=$(cd "$out" && pwd)
 work=$out/orfs
 liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+source "$root/flow/sta_checks.sh"
 
 # a make above this script (make test) passes its job server and -j down, and the stock flow's
 # targets then race (no rule for 2_1_floorplan.sdc), so its flags are dropped here
@@ -15,21 +16,27 @@ unset MAKEFLAGS MFLAGS MAKELEVEL
 
 # the flow's tools write beside their working folder, so it runs inside the output folder
 (cd "$work" && make -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
-    WORK_HOME="$work" NUM_CORES=2 finish) > "$out/flow.log" 2>&1 || { tail -30 "$out/flow.log"; exit 1; }
+    WORK_HOME="$work" NUM_CORES=2 finish) > "$out/flow.log" 2>&1 || { tail -30 "$out/flow.log"; fail "the flow stopped"; }
+
+logs=$work/logs/sky130hd/et_seq/base
+ls "$logs"/*.log > /dev/null 2>&1 || fail "the flow wrote no logs in $logs"
+found=$(errors "$out/flow.log" "$logs"/*.log)
+[[ -z $found ]] || { echo "$found" | head -20 >&2; fail "error lines in the flow's logs"; }
 
 results=$work/results/sky130hd/et_seq/base
 for file in 6_final.odb 6_final.spef; do
-    test -s "$results/$file" || { echo "the flow wrote no $file"; exit 1; }
+    test -s "$results/$file" || fail "the flow wrote no $file"
 done
 
 # detailed routing's own count, from its metrics
-metrics=$work/logs/sky130hd/et_seq/base/5_2_route.json
-violations=$(python3 -c 'import json, sys; print(int(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"]))' "$metrics") || {
-    echo "no routing violation count in $metrics"; exit 1; }
+metrics=$logs/5_2_route.json
+violations=$(python3 -c 'import json, sys; print(int(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"]))' "$metrics") ||
+    fail "no routing violation count in $metrics"
 
-# one corner loaded at a time, the block's own SDC with propagated clocks and a 5% derate
+# one corner loaded at a time, the block's own SDC with propagated clocks and a 5% derate; the
+# script is read from a file, so that its first error ends it
 time_corner() {
-    openroad -no_init -no_splash -exit <<TCL > "$out/sta_$1.log" 2>&1
+    cat > "$out/sta_$1.tcl" <<TCL
 read_db $results/6_final.odb
 read_liberty $liberty/$2
 read_sdc $root/flow/et_seq.sdc
@@ -39,27 +46,31 @@ set_timing_derate -late 1.05
 set_timing_derate -early 0.95
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
+set worst [lindex [find_timing_paths -path_delay max -sort_by_slack] 0]
+set endpoint [get_property \$worst endpoint]
+puts "setup_endpoint = [get_full_name \$endpoint] [get_property \$endpoint direction]"
+foreach port [all_outputs] {
+    puts "output_slack [get_full_name \$port] = [get_property \$port slack_max]"
+}
 puts "setup_slack = [sta::worst_slack -max]"
 puts "hold_slack = [sta::worst_slack -min]"
 TCL
+    openroad -no_init -no_splash -exit "$out/sta_$1.tcl" > "$out/sta_$1.log" 2>&1 || fail "OpenSTA stopped at the $1 corner ($out/sta_$1.log)"
+    found=$(errors "$out/sta_$1.log")
+    [[ -z $found ]] || { echo "$found" >&2; fail "error lines in $out/sta_$1.log"; }
 }
 
-time_corner slow sky130_fd_sc_hd__ss_100C_1v60.lib
+# at the supply's low end the cold library is the slower one (the synchroniser's dfrtp_4 CLK-to-Q
+# 0.807 ns against 0.785 at ss_100C_1v60 in the routed block)
+time_corner slow sky130_fd_sc_hd__ss_n40C_1v60.lib
 time_corner fast sky130_fd_sc_hd__ff_n40C_1v95.lib
+constrained "$out/sta_slow.log"
+constrained "$out/sta_fast.log"
 
-# a slack with no path behind it is not a figure
-slack() {
-    local value
-    value=$(sed -n "s/^$2_slack = \([-0-9.eE+]*\)\$/\1/p" "$out/sta_$1.log")
-    [[ -n $value ]] && python3 -c 'import sys; v = float(sys.argv[1]); sys.exit(not abs(v) < 1000)' "$value" || {
-        echo "no $2 slack at the $1 corner in $out/sta_$1.log" >&2; return 1; }
-    python3 -c 'import sys; print(f"{float(sys.argv[1]):.4f}")' "$value"
-}
-
-setup_slow=$(slack slow setup)
-hold_slow=$(slack slow hold)
-setup_fast=$(slack fast setup)
-hold_fast=$(slack fast hold)
+setup_slow=$(slack "$out/sta_slow.log" setup)
+hold_slow=$(slack "$out/sta_slow.log" hold)
+setup_fast=$(slack "$out/sta_fast.log" setup)
+hold_fast=$(slack "$out/sta_fast.log" hold)
 
 echo "route_violations = $violations"
 echo "setup_slack_slow_ns = $setup_slow"
