@@ -635,6 +635,22 @@ Int2's offset left out of the unchopped offset
    signoff/ellipse_tally.toml offset --corner ss_hot --samples 2``, 2026-12-23). Int2's deck holds
    other instances than the chopper bench's, so its sample k is another die's Int2.
 
+Model against the unquantised conversion
+   conv now reads Int2's output at the end of each half's last integration and holds the
+   transistors' unquantised chopped result against the model's (model_match_uv, at most 15 uV).
+   The first run at tt read 26.4 uV, with the ideal modulator 27.5 uV away, so the row could not
+   tell the model from the ideal (``signoff sim signoff/ellipse_tally.toml conv --corner tt --at
+   vin_fs=0.7``, 2026-12-23). Two terms were missing. The residue v2 / (c1 c2 N (N - 1) / 2) was
+   scaled with the schematic's c1, while the drawn Cs and Ci integrate with c1 = 0.5047, which
+   moved the result by 7 uV. And the charge-transfer bench counts the bottom plates' coupling into
+   the summing nodes, 0.085% of the DAC charge that arrives one cycle late, as DAC charge, which is
+   right for a long conversion, while in an incremental one it acts on the first-order sum of the
+   decisions and lowers the gain by about 2 e / (N - 1), 0.0027% (17 uV) at OSR 64. The residue is
+   now scaled by the c1 that the same run's charge-transfer bench measures, and the model carries
+   the late share (dac_echo). The same run then reads 2.2 uV, with the ideal 34.7 uV away. The
+   trim bench's static measurement has no late share, which at OSR 256 leaves 0.0007% of gain out
+   of the trim rows.
+
 Trim inputs spread over 2 mV
    With the two inputs each spread over +-1 mV, the trim procedure's fit erred by 0.0016% rms and
    0.0031% at worst over 219 synthetic parts of the model (gain up to +-0.9%, offset up to
@@ -659,6 +675,60 @@ Model fault aimed at the chopped offset
    designer could make moves those rows past their limits, so the model's planted fault is a
    chopper slip aimed at offset_chopped (30 runs): the PMOS body of one chopper gate on VSS.
    Applied by hand to a sample at ss_hot it gave 71 mV of chopped offset.
+
+Conversion transient at trtol 1
+   The chopped conversion with et_seq through d_cosim took 12 min 39 s at tt against 7 min 45 s
+   without it, and 19 min 20 s at commit 96e0394 (``time signoff sim signoff/ellipse_tally.toml
+   conv --corner tt --at vin_fs=0.7``, 2026-12-23, beside other runs). ngspice lowers its
+   transient tolerance factor trtol from 7 to 1 in any deck that holds an XSPICE device unless the
+   control variable xtrtol is set, and its log says so ("Reducing trtol to 1 for xspice 'A'
+   devices"). conv was the only such deck, so it alone ran at trtol 1, with about 1.9 times the
+   time points. The deck now sets ``xtrtol=7``, the value of every other bench, and prints
+   ngspice's ``rusage all`` after the run. On a deck stopped after 30 cycles at tt, the
+   co-simulated circuit at xtrtol 7 takes 16927 time points, 4660 rejected, against 16937 and
+   4659 for the same circuit with RST and CHOP from sources, so the bridges and d_cosim force no
+   time points of their own, and S left on digital nodes, a 100 ns largest step, or xtrtol 3 and
+   5 gained nothing worth keeping. The whole conversion at tt then took 9 min 32 s with 59647
+   accepted points against 112101, the same codes (1412, -1414), S (2826), err_pct_fs and supply
+   current to 0.001 uA, and the unquantised result 0.7 uV apart, which is time-step noise. About
+   63% of a cycle's points fall in the 50 ns after each phase edge, 19% in the 4 ns of the
+   comparator's regeneration and 9% on the CLK rise.
+
+Flow script blind to errors
+   The flow script fed its STA commands to OpenROAD on standard input, where a failing command is
+   reported and the next still runs: with a bad SDC path OpenROAD printed ``[ERROR STA-0340]``,
+   exited 0 and gave a setup slack of 1e39. Each corner's Tcl is now written to a file and passed
+   as a script, so the first error ends OpenROAD with exit 1. Any line naming an error, a critical
+   message, a segmentation fault or a core dump in the flow's or STA's logs fails the run. All 22
+   outputs must have a finite setup slack, and the worst setup path must end at an output, because
+   the 990 ns output delay leaves the outputs the least time: with ``set_output_delay`` removed,
+   every output read INF and the worst path ended at a register with 473.1 ns, which both checks
+   now fail (flow/sta_checks.sh, tests/test_flow_checks.py). The slow corner is ss_n40C_1v60 in
+   the flow's repair and in timing, where the synchroniser's CLK-to-Q is 0.807 ns against
+   0.785 ns at ss_100C_1v60. ``signoff sim signoff/ellipse_tally.toml seq_flow`` on 2026-12-23:
+   no routing violation, setup slack 6.62 ns slow and 8.80 ns fast, hold slack 0.87 ns slow and
+   0.23 ns fast, in 2 min 15 s on two cores.
+
+Unknown OSR_SEL at START (et_seq)
+   seq_bench had no case with an unknown input. With OSR_SEL unknown on the CLK rise that takes
+   START, the RTL never ended its first half in simulation, because the half-end compare against
+   a count chosen by an unknown select was never true. The half now ends at
+   ``count == 255 || (!osr && count == 63)``, the same logic in silicon, which ends each half at
+   255 when the OSR is unknown. The bench holds the RTL to this: an unknown START is not taken in
+   idle and is ignored while busy, an unknown OSR_SEL away from the START sample is ignored, and
+   an unknown OSR_SEL at the START sample runs the conversion at OSR 256 to DONE with every
+   output known. Further cases put POR_N in the second half at OSR 64 and on the last decision at
+   OSR 256. seq_bench runs 35 cases with 0 failures and 0 unknown outputs, and the planted
+   held-over fault still gives 38 failures (``signoff sim signoff/ellipse_tally.toml seq_bench``,
+   2026-12-23).
+
+Trace recorder left behind
+   tests/cases/record_conv_trace.py called Timing.samples and Timing.start, which no longer
+   existed, and read two waveform files that conv no longer wrote. It now reads the one conv.dat
+   of a conv point by column name, takes each half's decisions through conv.halves and the
+   held-over decision on the CLK rise after which RST falls, and refuses another point than tt
+   and +0.7 FS or a short, garbled or missing file (tests/test_record_conv_trace.py). Recorded
+   from conv runs at tt of commits 96e0394 and 1a98cff, the decisions equal the committed trace.
 
 Flow script under make test
    The clean-clone CI run of commit 9d9b660 (2026-12-23) failed only at seq_flow: the stock

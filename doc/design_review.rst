@@ -50,13 +50,13 @@ benches of the same corner and sample (``ellipse_tally.parameters``).
        2.1% FS at OSR 64.
      - serious
      - RST falls on the CLK rise that starts phase 1 of the first counted cycle, decision n is read
-       on the CLK rise of cycle n + 1, and CHOP changes only while RST is high. The conv bench
-       drives RST and CHOP with exactly that timing (``ellipse_tally.conv.Timing``), checked by
-       ``tests/test_conv.py``.
-     - conv_tt, conv_p07 and conv_seq: et_seq drives RST and CHOP in the conversion through
-       d_cosim, conv reads the decisions from the RST waveform alone and holds S's difference from
-       the Python decimation to 0; ``tests/test_conv.py``; the seq_bench case from a recorded D
-       trace and the planted fault that counts the held-over decision (seq_bench).
+       on the CLK rise of cycle n + 1, and CHOP changes only while RST is high. In the conversion
+       et_seq drives RST and CHOP through d_cosim with that timing, and the testbench drives only
+       CLK, power-on and START (``ellipse_tally.conv.Timing``, checked by ``tests/test_conv.py``).
+     - conv_tt, conv_p07 and conv_seq: conv reads the decisions from the RST waveform alone and
+       holds S's difference from the Python decimation to 0; ``tests/test_conv.py``; the seq_bench
+       case from a recorded D trace and the planted fault that counts the held-over decision
+       (seq_bench).
    * - R5
      - With its phases frozen for .op, the SC CMFB control node of Int1 sees only capacitors, so
        the AC figures would be taken at an arbitrary bias.
@@ -90,10 +90,14 @@ benches of the same corner and sample (``ellipse_tally.parameters``).
    * - R9
      - Quantisation alone took most of the 2 LSB INL budget at 14 bits.
      - minor
-     - Quantisation is budgeted at 1.05 LSB; the ideal model gives 0.72 LSB at OSR 256 over
-       +-0.9 FS (``make coefficients``).
-     - inl14 and inl15_stretch at 4 corners (inl); the model's INL of the ideal loop is 1.18 LSB
-       against the line through the ends, checked in ``tests/test_model.py``.
+     - Budgeted at 1.05 LSB. Read at every step edge of the ideal loop's chopped result at OSR 256
+       over +-0.9 FS, quantisation is 1.31 LSB14 against the end-point line, 1.38 against the
+       least-squares line and 1.14 against the true line (inl, quantisation_lsb14 at tt). The
+       earlier 0.72 (true line) and 1.18 (end-point line) were both read on a grid of 1801 inputs.
+       The budget is exceeded and inl14 still holds at 1.32 LSB at tt. The fixed offset after the
+       chopper was evaluated as the second attempt at the 15-bit stretch row (design notes).
+     - inl14 and inl15_stretch at 4 corners (inl); ``tests/test_model.py`` and
+       ``tests/test_linearity.py``.
    * - R10
      - A chopped offset read from OSR-64 codes is either 0 or at least 446 uV.
      - minor

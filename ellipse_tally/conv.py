@@ -11,7 +11,7 @@ extracted and renumbered.
 
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -229,7 +229,10 @@ def main():
 
     errors = parameters.loop_errors(results, sampling, coefficients)
     predicted = model.chopped(vin_fs * FULL_SCALE, timing.count, coefficients, errors)
-    analog = unquantised(plain, swapped, residues, timing.count, coefficients)
+    # the drawn Cs and Ci integrate with c1 0.9% above the schematic's, so the residue is scaled by
+    # the c1 that the charge-transfer bench measures on the same netlist
+    measured_c1 = results["charge-transfer"]["c1_input"]
+    analog = unquantised(plain, swapped, residues, timing.count, replace(coefficients, c1=measured_c1))
     ideal_analog = model.chopped(vin_fs * FULL_SCALE, timing.count, coefficients).analog[0]
 
     window = (data[:, 0] >= first) & (data[:, 0] <= last)
@@ -247,6 +250,7 @@ def main():
     print(f"python_word = {word}")
     print(f"seq_diff = {abs(outputs['s'] - word)}")
     print(f"c1 = {coefficients.c1:.6f}")
+    print(f"c1_measured = {measured_c1:.6f}")
     print(f"c2 = {coefficients.c2:.6f}")
     print(f"err_pct_fs = {abs(measured - ideal) / FULL_SCALE * 100:.6f}")
     print(f"model_diff_pct_fs = {abs(predicted.result[0] - measured) / FULL_SCALE * 100:.6f}")

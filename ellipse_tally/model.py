@@ -6,12 +6,13 @@ integrating capacitor and on its summing node gives
 
     y[n]    = b0 u' + a1 v1[n] + a2 v2[n] + y_os
     d[n]    = +1 if y[n] >= 0 else -1
-    v1[n+1] + (1 + c1 (1 + p1)) s1(v1[n+1]) = v1[n] + (1 + c1 p1) s1(v1[n]) + c1 ((1 + g) u' + o - d[n] Vr' q(code))
+    v1[n+1] + (1 + c1 (1 + p1)) s1(v1[n+1]) = v1[n] + (1 + c1 p1) s1(v1[n]) + c1 ((1 + g) u' + o - d'[n] Vr' q(code))
     v2[n+1] + (1 + c2 (1 + p2)) s2(v2[n+1]) = v2[n] + (1 + c2 p2) s2(v2[n]) + c2 v1[n]
     v1[0] = 0,   v2[0] + (1 + c2 p2) s2(v2[0]) = 0
 
-where u' is the input after the chopper (u, or -u with CHOP high), g Int1's gain before trim at
-code 16, o the input-referred offset of the chopper state, q(code) the DAC charge of the trim code
+with d'[n] = (1 - e) d[n] + e d[n-1] and d[-1] = -1, where e is the share of the DAC charge that
+the bottom plates' coupling into the summing nodes moves one cycle late, u' is the input after the
+chopper (u, or -u with CHOP high), g Int1's gain before trim at code 16, o the input-referred offset of the chopper state, q(code) the DAC charge of the trim code
 against code 16, p1 and p2 the summing nodes' parasitic capacitance against each sampling
 capacitor (so c p against the integrating capacitor), and Vr' the reference difference at the
 sources (its own error included) less the drop of the mean reference current in a decoupled
@@ -138,6 +139,7 @@ class Errors:
     int2_parasitic: float = 0.0          # Int2's summing node against Cs2
     int2_offset: float = 0.0             # Int2's op-amp input at zero output, V
     comparator_offset: float = 0.0       # comparator offset, referred to y, V
+    dac_echo: float = 0.0                # share of a decision's DAC charge that arrives one cycle late
     reference_error: float = 0.0         # REFP - REFN at the sources against its nominal, relative
     reference_impedance: float = 0.0     # source impedance of a decoupled reference line, Ohm
     sampling_capacitor: float = 1e-12    # Cs per side, F
@@ -278,10 +280,13 @@ class Loop:
     def decide(self, y):
         return quantise(y, self.threshold)
 
-    def advance(self, u, v1, v2, bits, vref=None):
+    def advance(self, u, v1, v2, bits, vref=None, previous=None):
+        """The states one step on. previous holds the decisions of the step before (-1 after
+        reset); without it the late share of the DAC charge is taken as the decision's own."""
         k, errors = self.k, self.errors
         vref = self.vref(u) if vref is None else vref
-        charge1 = k.c1 * ((1 + errors.gain) * self.seen(u) + self.offset - bits * vref * self.q)
+        dac = bits if previous is None else (1 - errors.dac_echo) * bits + errors.dac_echo * previous
+        charge1 = k.c1 * ((1 + errors.gain) * self.seen(u) + self.offset - dac * vref * self.q)
         return (integrate(v1, charge1, self.int1, self.load1, self.hold1),
                 integrate(v2, k.c2 * v1, self.int2, self.load2, self.hold2))
 
@@ -290,10 +295,12 @@ class Loop:
         v1, v2 = self.start(u.size)
         vref, seen = self.vref(u), self.seen(u)
         code = np.zeros(u.size, dtype=np.int64)
+        previous = np.full(u.size, -1)
         for n in range(steps):
             bits = self.decide(self.y(seen, v1, v2))
             code += (count - 1 - n) * bits
-            v1, v2 = self.advance(u, v1, v2, bits, vref)
+            v1, v2 = self.advance(u, v1, v2, bits, vref, previous)
+            previous = bits
         return v1, v2, code
 
 
@@ -311,9 +318,11 @@ def half(u, count, k=Coefficients(), errors=Errors(), chop=0, code=16, threshold
     v2 = np.zeros((u.size, count + 1))
     v1[:, 0], v2[:, 0] = loop.start(u.size)
     bits = np.zeros((u.size, count), dtype=np.int64)
+    previous = np.full(u.size, -1)
     for n in range(count):
         bits[:, n] = loop.decide(loop.y(seen, v1[:, n], v2[:, n]))
-        v1[:, n + 1], v2[:, n + 1] = loop.advance(u, v1[:, n], v2[:, n], bits[:, n], vref)
+        v1[:, n + 1], v2[:, n + 1] = loop.advance(u, v1[:, n], v2[:, n], bits[:, n], vref, previous)
+        previous = bits[:, n]
     return Half(bits, v1, v2)
 
 
@@ -455,6 +464,7 @@ def plateaus(count, k=Coefficients(), errors=Errors(), chop=0, code=16, threshol
     v1a, v2a = loop.start(1)
     v1b, v2b = loop.start(1)
     codes = np.zeros(1, dtype=np.int64)
+    previous = np.full(1, -1)
     exact = interpolated = fallbacks = 0
     swing1, swing2 = 0.0, float(np.max(np.abs(v2a)))
     levels = thresholds(threshold)
@@ -478,7 +488,8 @@ def plateaus(count, k=Coefficients(), errors=Errors(), chop=0, code=16, threshol
             repeats = np.ones(a.size, dtype=np.int64)
             repeats[cut] = 2
             left = (np.cumsum(repeats) - repeats)[cut]
-            a, b, v1a, v2a, v1b, v2b, codes = (np.repeat(x, repeats) for x in (a, b, v1a, v2a, v1b, v2b, codes))
+            a, b, v1a, v2a, v1b, v2b, codes, previous = (
+                np.repeat(x, repeats) for x in (a, b, v1a, v2a, v1b, v2b, codes, previous))
             b[left], v1b[left], v2b[left] = root, v1r, v2r
             a[left + 1], v1a[left + 1], v2a[left + 1] = root, v1r, v2r
 
@@ -488,8 +499,9 @@ def plateaus(count, k=Coefficients(), errors=Errors(), chop=0, code=16, threshol
             raise ParameterError(f"y falls with the input at step {n}: the pieces cannot be cut")
         bits = loop.decide((ya + yb) / 2)
         codes += (count - 1 - n) * bits
-        v1a, v2a = loop.advance(loop.seen(a), v1a, v2a, bits)
-        v1b, v2b = loop.advance(loop.seen(b), v1b, v2b, bits)
+        v1a, v2a = loop.advance(loop.seen(a), v1a, v2a, bits, previous=previous)
+        v1b, v2b = loop.advance(loop.seen(b), v1b, v2b, bits, previous=previous)
+        previous = bits
         swing1 = max(swing1, np.max(np.abs(v1a)), np.max(np.abs(v1b)))
         swing2 = max(swing2, np.max(np.abs(v2a)), np.max(np.abs(v2b)))
 

@@ -75,13 +75,14 @@ def require(figures, *names):
 
 def from_transfer(figures):
     """Int1's gain before trim, offset, injection and gain from the charge-transfer bench."""
-    gain_pct, opamp_uv, injection_uv, gain_db = require(
-        figures, "gain_err_signed_pct", "opamp_offset_uv", "injection_uv", "opamp_gain_db")
+    gain_pct, opamp_uv, injection_uv, gain_db, echo = require(
+        figures, "gain_err_signed_pct", "opamp_offset_uv", "injection_uv", "opamp_gain_db", "echo")
     return {
         "gain": gain_pct / 100,
         "opamp_offset": opamp_uv * 1e-6,
         "injection": injection_uv * 1e-6,
         "int1": model.Swing.linear(10 ** (gain_db / 20)),
+        "dac_echo": echo,
     }
 
 

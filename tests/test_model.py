@@ -267,3 +267,17 @@ def test_staircase_swings_bound_the_states_of_a_grid():
     assert coarse < np.abs(fine.v1).max() <= plain.swing1 + 1e-12
     assert np.abs(fine.v1).max() == pytest.approx(plain.swing1, rel=0.015)
     assert np.abs(fine.v2).max() <= plain.swing2 + 1e-12
+
+
+def test_late_dac_charge_acts_on_the_first_order_sum():
+    # with a share e of each decision's charge one cycle late, the analog result of a half is
+    # u + Vr e (N - 1 + sum d - d[N-1]) / (N (N - 1) / 2), the last decision's late share falling
+    # after the half
+    k = Coefficients()
+    u = np.array([0.63, -0.2])
+    late = model.chopped(u, 64, k, model.Errors(dac_echo=-0.00085))
+    sums = (late.plain.bits[:, :-1].sum(axis=1) - late.swapped.bits[:, :-1].sum(axis=1))
+    expected = u + k.vref * -0.00085 * sums / (64 * 63)
+    assert late.analog == pytest.approx(expected, abs=1e-12)
+    # about 2 e / (N - 1) of gain: -0.0027% at OSR 64, and a quarter of that at OSR 256
+    assert (late.analog[0] / u[0] - 1) == pytest.approx(2 * -0.00085 / 63, rel=0.05)
