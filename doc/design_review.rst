@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn. Each row below is a failing case found in
 that review, the fix taken and the test or run that covers it. Rows S1 onward come from a second
-reading of the plan, rows C1 to C5 from a review of the first circuit, and rows W1 to W5 from a
-review of the work orders for the corners, the layout, the model and the sequencer. Where the
+reading of the plan, rows C1 to C5 from a review of the first circuit, rows W1 to W5 from a
+review of the work orders for the corners, the layout, the model and the sequencer, and rows V1
+to V10 from a review of the built specification. Where the
 covering part is not built yet, the row says so, and the part stands in ``signoff/pending``.
 The model rows run on the model of ``ellipse_tally.model`` with its parameters from the transistor
 benches of the same corner and sample (``ellipse_tally.parameters``).
@@ -221,3 +222,107 @@ benches of the same corner and sample (``ellipse_tally.parameters``).
      - minor
      - Those loads stay in et_int1.spice, estimated again from the drawn cells' port positions.
      - int1 rows and conv on the extracted core.
+   * - V1
+     - The trim procedure chose its code with the schematic's step (0.0543%) while the drawn
+       array's unit is 0.0507% to 0.0534%, so a die far from code 16 would be left at up to
+       0.07%, and no row saw it because every sample kept code 16.
+     - serious
+     - The procedure fits the gain at code 16 and again at code 0 with the same inputs, takes the
+       die's own step from the two fits and picks the code with it; a file of conversions at one
+       code, or fits that give no rising step, are refused. The trim bench trims each die again
+       behind reference errors of -0.75, -0.4, +0.4 and +0.75% and judges it at the corner.
+     - trim_span (project row, at most 0.05% FS, 4 corners and 30 samples); ``tests/test_trim.py``
+       (parts with a step 7% low and 2% high at gains across the span and both ends get their best
+       code, the schematic step misses, out of span is reported, one-code files refused).
+   * - V2
+     - The static trim bench (+0.0176% at tt) and the charge transfer (+0.0064%) disagreed on the
+       gain before trim, and the model added a switching-current drop that the undecoupled
+       references do not have.
+     - serious
+     - The static bench's AC drive on the input nets reached the summing and bridge nodes through
+       the extracted cell's coupling, which a static input never does. A second run with the
+       bottom plates on the references measures that coupling (0.0094% at tt), and it is taken
+       out; the two benches then agree within the charge transfer's resolution (0.0081% against
+       0.0064%, and 0.0059% at reltol 1e-5). The switching-current drop is dropped from the
+       model, and gain_pretrim prints its parts.
+     - int1_gain_error, trim (gain_static_pct, array_pct, ref_drop_pct, input_coupling_pct),
+       gain_pretrim; the runs named in the design notes' entry "Gain before trim, static against
+       charge transfer".
+   * - V3
+     - model_match passed with the ideal modulator, one chopped half-step away at every corner, so
+       it could not check the model at the level of the gain and offset.
+     - serious
+     - conv reads Int2's output at the end of each half, scales the residue by the c1 that the
+       charge-transfer bench measures in the same run, and holds the unquantised chopped result
+       against the model's; the ideal's distance is printed beside it. The model gained the DAC
+       charge that the bottom-plate coupling moves one cycle late (0.0027% of gain at OSR 64).
+     - model_match_uv (project row, at most 15 uV, every corner): 2.2 uV at tt with the ideal
+       34.7 uV away (conv at tt); ``tests/test_conv.py``, ``tests/test_model.py``.
+   * - V4
+     - INL was read on a grid of 1801 inputs against the end-point line, which under-reads the
+       staircase of the chopped result (1.18 against 1.31 LSB14 for the ideal loop), and the
+       15-bit stretch row had no recorded attempt.
+     - serious
+     - The model cuts the input span at every change of a decision, and inl reads the deviation
+       at every step edge, with the least-squares line, the analog result and the quantisation
+       part printed beside it; the bench checks its worst and drawn steps against direct runs of
+       the model. Three attempts at the stretch row are recorded: the loop gains, the fixed
+       offset after the chopper and a three-level quantiser.
+     - inl14 and inl15_stretch at 4 corners (inl); ``make stretch``; ``tests/test_model.py``,
+       ``tests/test_linearity.py``; the design notes' entries on fifteen bits.
+   * - V5
+     - int1_ac's AC rows ran on a static copy with ideal MIM loads, about 40% less load than the
+       extracted cell and its wires give.
+     - serious
+     - int1_ac keeps one copy of Int1, which runs the clocked transient and is then held in phase
+       2 for AC and noise, with the extracted et_int1_sc, the wire loads (et_int1_wires, estimated
+       again from the drawn pins at 0.28 fF/um) and Int2's sampling capacitors on its outputs and a
+       replica op-amp on its summing nodes.
+     - int1_gain, int1_ugb, int1_pm, int1_cm1_pm and int1_cm2_pm at 4 corners.
+   * - V6
+     - Every port of et_int1_sc entered at its left edge, so the P-side risers crossed the clock
+       tracks (SUMP 0.86 fF to the clocks against 0.10 fF), and et_int1_ota's reset switch sat
+       on one side (g2p 2.02 fF to P2B against 0.12 fF).
+     - minor
+     - The clocks and trim bits enter et_int1_sc at its bottom edge in two groups placed alike
+       about the centre, and the reset switch sits between the op-amp's trunks. P and N now see
+       0.13 and 0.14 fF (summing nodes), 0.41 and 0.41 fF (outputs) and 0.84 and 0.83 fF (g2p,
+       g2n), and the unchopped offset at tt falls from -121 to +9 uV.
+     - The two cells' analog configurations; ``make coupling``; transfer at tt.
+   * - V7
+     - tests/cases/record_conv_trace.py could not run against the conv bench as built.
+     - moderate
+     - It is rebuilt on conv.halves and the one waveform file, and refuses a short, garbled or
+       missing file and another point than tt and +0.7 FS.
+     - ``tests/test_record_conv_trace.py``; the recorded trace equals the committed one for conv
+       runs at tt of two commits.
+   * - V8
+     - The flow fed its STA commands on standard input and read no error line, so a lost output
+       delay would pass with 473 ns of slack; the slow corner was not the slowest library; POR_N
+       was tested only in the first half and no input was ever unknown.
+     - minor
+     - STA runs from a Tcl file, any error line fails, every output must have a finite slack and
+       the worst setup path must end at an output; ss_n40C_1v60 is the slow corner. seq_bench has
+       POR_N in the second half and on the last decision, and START and OSR_SEL unknown, held to a
+       stated behaviour; an unknown OSR_SEL at START no longer stalls the first half.
+     - seq_flow (the five flow rows), seq_bench (35 cases), ``tests/test_flow_checks.py``.
+   * - V9
+     - The noise estimate took the nominal MIM value at every corner, the summing-node parasitic
+       entered the model unscaled, the unchopped offset left out Int2's offset, and rows R4 and R9
+       were wrong in their text.
+     - minor
+     - The noise bench reads the corner's MIM capacitance from two simulated squares; the model's
+       step takes 1 + c (1 + p) and 1 + c p; Int2's offset is a named error from two operating
+       points of its op-amp; R4 and R9 are corrected.
+     - noise at 4 corners (10.2 uVrms at ff_hot against 9.8 before); offset (offset_unchopped);
+       ``tests/test_model.py``, ``tests/test_blocks.py``.
+   * - V10
+     - CI took 31 min 21 s and 206 core-minutes on 8 cores, beyond what a 2-core machine can land
+       in 120 minutes, and the conversion took 12 min 39 s at tt.
+     - serious
+     - conv sets xtrtol = 7, since ngspice lowers trtol to 1 in any deck with an XSPICE device
+       (about half the time points, the same codes and S). The offset bench runs the chopper
+       bench alone, the gain over samples comes from the trim bench, and the planted chopper slip
+       is judged on the nominal die at 4 corners (4 runs against 30). No row, corner or sample was
+       dropped.
+     - ``/usr/bin/time .ci/run`` on a clean clone; the design notes' run table.
