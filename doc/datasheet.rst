@@ -175,7 +175,7 @@ sampled high (rise k).
 
 A conversion takes 2N + 6 cycles from START to DONE: 134 us at OSR 64 and 518 us at OSR 256.
 TRIM must not change during a conversion. A START that arrives while BUSY is high is ignored, and
-OSR_SEL is read only when START is taken.
+OSR_SEL is read only when START is taken, and must be 0 or 1 on that CLK rise.
 
 Output coding
 -------------
@@ -252,9 +252,10 @@ extracted layout, capacitance only, with the other blocks as transistor-level sc
 models, junction areas and estimated wire loads). "Schematic" means the block's schematic on its
 own bench. "Model" means the Python model of errors and noise, with its parameters taken from
 short transistor benches of the same corner and sample on the extracted Int1. Two kinds of run
-made the figures: the clean-clone CI run of commit d3e61ae (every corner, 30 mismatch samples
-where a row asks for them), and single-bench runs of ``signoff sim`` at one corner on the working
-tree of 2026-12-23. The worst value over the row's corners and samples is given, with its corner.
+made the figures: the clean-clone CI run of commit 0cc62c6 on 2026-12-23 (every corner, 30
+mismatch samples where a row asks for them), and for the plots single-bench runs of ``signoff sim``
+on the working tree of the same day, named in each caption. The worst value over the row's
+corners and samples is given, with its corner.
 CI runs every row again at every corner on each landing.
 
 Op-amps, bias and blocks:
@@ -274,91 +275,91 @@ Op-amps, bias and blocks:
      - ≥ 80 dB
      - 85.9 dB (ff_hot), 96.4 dB at tt
      - extracted
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Int1 DC gain, stretch (int1_gain_stretch)
      - tt
      - ≥ 90 dB
      - 96.4 dB
      - extracted
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Int1 unity-gain bandwidth (int1_ugb)
      - every corner
      - ≥ 12 MHz
-     - 19.0 MHz (ss_cold), 24.5 MHz at tt
+     - 17.4 MHz (ss_cold), 22.4 MHz at tt
      - extracted
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Int1 phase margin (int1_pm)
      - every corner
      - ≥ 60 deg
-     - 88.2 deg (ss_cold)
+     - 83.4 deg (ff_hot)
      - extracted
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Int1 first-stage common-mode loop phase margin (int1_cm1_pm)
      - every corner
      - ≥ 45 deg
-     - 96.7 deg (ff_hot)
+     - 97.1 deg (ff_hot)
      - extracted
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Int1 second-stage (switched-capacitor) common-mode loop phase margin (int1_cm2_pm)
      - every corner
      - ≥ 45 deg
-     - 129.1 deg (ff_hot)
+     - 127.6 deg (ff_hot)
      - extracted
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Int2 phase margin under its integrator load (int2_pm)
      - every corner
      - ≥ 60 deg
      - 75.8 deg (ff_hot)
      - schematic
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Int2 common-mode loop phase margin (int2_cm_pm)
      - every corner
      - ≥ 45 deg
      - 92.1 deg (ss_cold)
      - schematic
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Bias start-up after the supply settles, 1 us and 1 ms ramps from 0 V (bias_startup)
      - every corner
      - ≤ 20 us
      - 0.0015 us (ss_cold)
      - schematic
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Bias start-up from the zero-current state (bias_dead_start)
      - every corner
      - ≤ 20 us
      - 6.7 us (tt)
      - schematic
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Op-amp bias lines from the zero-current state, within 10 mV (ota_start)
      - every corner
      - ≤ 20 us
      - 0.80 us (ss_cold)
      - extracted
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Signal switch on-resistance, 0.45 to 1.35 V (sw_ron)
      - every corner
      - ≤ 10 kOhm
      - 7.33 kOhm (ss_cold)
      - extracted
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Summing-node common mode after reset, against VCMI (reset_cm)
      - every corner
      - ≤ 50 mV
-     - 19.3 mV (ss_cold)
+     - 19.2 mV (ss_cold)
      - extracted
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Comparator decisions wrong at 0.1 mV (comp_errors)
      - both signs, either previous state, every corner
      - 0
      - 0
      - extracted
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Comparator decision to close of its window at 0.1 mV (comp_margin)
      - every corner
      - ≥ 0 ns
-     - 2.45 ns (ff_hot)
+     - 2.48 ns (ff_hot)
      - extracted
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
 
 Conversion, supply and sequencer:
 
@@ -373,49 +374,55 @@ Conversion, supply and sequencer:
      - Source
      - Run
    * - Chopped OSR-64 result against the ideal modulator (conv_tt)
-     - tt, -0.5, 0 and +0.7 FS, RST and CHOP from the testbench
+     - tt, -0.5, 0 and +0.7 FS, RST and CHOP from et_seq
      - ≤ 0.1% FS
-     - 0.0496% FS (-0.5 and +0.7 FS), 0 at 0 FS
+     - 0.0496% FS (+0.7 FS), 0 at -0.5 and 0 FS
      - extracted
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Chopped OSR-64 result of +0.7 FS against the ideal modulator (conv_p07)
-     - every corner, RST and CHOP from the testbench
+     - every corner, RST and CHOP from et_seq
      - ≤ 0.1% FS
-     - 0.0496% FS at every corner
+     - 0.0992% FS (ss_cold), 0.0496% FS at the other corners
      - extracted
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Analog supply current, mean over a conversion (supply_current)
      - tt, +0.7 FS
      - ≤ 500 uA
      - 303 uA
      - extracted
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Model against transistors, chopped OSR-64 code of +0.7 FS (model_match)
-     - tt (CI runs every corner)
+     - every corner, +0.7 FS
      - ≤ 0.1% FS
-     - 0: the model's word 2826 equals the transistors'
+     - 0.0496% FS (the model's word 2828 against the transistors' 2826 at tt)
      - model and extracted
-     - signoff sim at tt, working tree of 2026-12-23
+     - CI run of commit 0cc62c6
+   * - Model against transistors, unquantised chopped OSR-64 result of +0.7 FS (model_match_uv)
+     - every corner
+     - ≤ 15 uV
+     - 14.4 uV (ff_hot), 2.2 uV at tt; the ideal modulator 16.3 to 48.4 uV away
+     - model and extracted
+     - CI run of commit 0cc62c6
    * - S of et_seq against the Python decimation of the same D trace (conv_seq)
-     - tt, +0.7 FS (CI runs every corner)
+     - every corner, +0.7 FS
      - 0
-     - 0: S = 2826 from et_seq and from the Python decimation
+     - 0 (S = 2826 at tt from et_seq and from the Python decimation)
      - logic in the extracted run
-     - signoff sim at tt, working tree of 2026-12-23
+     - CI run of commit 0cc62c6
    * - Sequencer bench: mismatching results, cases checked, unknown outputs after reset
        (seq_bench, seq_bench_cases, seq_reset)
      - Icarus
      - 0, ≥ 20, 0
-     - 0 failures, 23 conversions, 0 unknown outputs
+     - 0 failures, 35 cases, 0 unknown outputs
      - logic
-     - signoff sim at tt, working tree of 2026-12-23
+     - CI run of commit 0cc62c6
    * - Sequencer flow: routing violations, setup and hold slack at slow and fast corners with a
        5% derate (seq_route, seq_setup_slow, seq_hold_slow, seq_setup_fast, seq_hold_fast)
      - OpenROAD, sky130hd
      - 0, ≥ 0 ns
-     - 0 violations; setup 7.09 ns (slow), 8.80 ns (fast); hold 1.21 ns (slow), 0.22 ns (fast)
+     - 0 violations; setup 6.62 ns (slow, ss_n40C_1v60), 8.80 ns (fast); hold 0.87 ns (slow), 0.23 ns (fast)
      - logic
-     - signoff sim at tt, working tree of 2026-12-23
+     - CI run of commit 0cc62c6
 
 Gain and trim:
 
@@ -432,51 +439,58 @@ Gain and trim:
    * - Gain error after one trim at 1.8 V and 27 C (gain_trimmed)
      - every corner, 30 samples
      - ≤ 0.05% FS
-     - 0.0229% FS (ff_hot, sample 26), 0.0206% FS at tt
+     - 0.0095% FS (ff_hot, sample 26), 0.0086% FS at tt
      - model
-     - signoff sim at each corner, working tree of 2026-12-23
+     - CI run of commit 0cc62c6
    * - Gain error before trim, code 16, printed (gain_pretrim)
      - every corner, 30 samples
      - none
-     - 0.0173 to 0.0229% FS
+     - 0.0066 to 0.0095% FS; every die keeps code 16
      - model
-     - signoff sim at each corner, working tree of 2026-12-23
+     - CI run of commit 0cc62c6
    * - Int1 gain before trim against REFP - REFN at the sources (int1_gain_error)
      - every corner
      - ≤ 0.03%
-     - 0.0067% (ff_hot)
+     - 0.0083% (tt)
      - extracted
-     - CI run of commit d3e61ae
-   * - The same over mismatch (int1_gain_error_samples)
-     - ss_hot, 30 samples
+     - CI run of commit 0cc62c6
+   * - The same over mismatch, from the trim bench's static measurement (int1_gain_error_samples)
+     - every corner, 30 samples
      - ≤ 0.03%
-     - 0.0073% (sample 3)
+     - 0.0095% (ff_hot, sample 26)
      - extracted
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
+   * - Gain error after one trim of the same die behind reference errors of -0.75, -0.4, +0.4 and
+       +0.75%, worst of the four (trim_span)
+     - every corner, 30 samples
+     - ≤ 0.05% FS
+     - 0.0282% FS (ff_hot, sample 28)
+     - model
+     - CI run of commit 0cc62c6
    * - Gain change at code 0 from code 16 (trim_low)
      - every corner, 30 samples
      - ≤ -0.775%
-     - -0.803% (ff_hot)
+     - -0.804% (ff_hot)
      - model of the extracted array
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Gain change at code 31 from code 16 (trim_high)
      - every corner, 30 samples
      - ≥ +0.725%
-     - +0.766% (ff_hot)
+     - +0.767% (ff_hot)
      - model of the extracted array
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Largest step between adjacent codes (trim_step_max)
      - every corner, 30 samples
      - ≤ 0.06%
-     - 0.0554% (ss_cold)
+     - 0.0555% (ss_cold)
      - model of the extracted array
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Smallest step between adjacent codes (trim_step_min)
      - every corner, 30 samples
      - ≥ 0.04%
      - 0.0492% (ff_hot)
      - model of the extracted array
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
 
 Offset, noise and linearity:
 
@@ -493,67 +507,76 @@ Offset, noise and linearity:
    * - Chopped offset, unquantised transfer at zero input (offset_chopped)
      - ss_hot, 30 samples
      - ≤ 50 uV
-     - 2.19 uV (sample 12)
+     - 1.55 uV (sample 9)
      - model
-     - signoff sim at ss_hot with 30 samples, working tree of 2026-12-23
+     - CI run of commit 0cc62c6
+   * - Chopped offset of the nominal die (offset_chopped_corners)
+     - every corner
+     - ≤ 50 uV
+     - 0.65 uV (ss_hot)
+     - model
+     - CI run of commit 0cc62c6
    * - Unchopped offset, printed (offset_unchopped)
      - ss_hot, 30 samples
      - none
-     - 0.30 to 4.47 mV
+     - 0.089 to 5.8 mV
      - model
-     - signoff sim at ss_hot with 30 samples, working tree of 2026-12-23
+     - CI run of commit 0cc62c6
    * - Int1 input-referred offset, unchopped, printed (int1_offset)
      - ss_hot, 30 samples
      - none
-     - 0.30 to 4.47 mV
+     - 0.11 to 5.8 mV
      - extracted
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Chopped offset left by the chopper's asymmetry, printed (chop_residual)
      - ss_hot, 30 samples
      - none
-     - 0.025 to 2.2 uV, near the bench's resolution of about 1 uV
+     - 0.029 to 1.55 uV, near the bench's resolution of about 1 uV
      - extracted
-     - CI run of commit d3e61ae
+     - CI run of commit 0cc62c6
    * - Input-referred noise of a chopped OSR-256 result, an estimate from .noise and kT/C (noise)
      - every corner
      - ≤ 40 uVrms
-     - 9.80 uVrms (ff_hot), an estimate; 9.21 at tt
+     - 10.2 uVrms (ff_hot), an estimate; 9.2 at tt
      - model
-     - signoff sim at every corner, working tree of 2026-12-23
+     - CI run of commit 0cc62c6
    * - INL at 14 bits over ±0.9 FS, OSR 256, LSB = FS/2^13 (inl14)
      - every corner
      - ≤ 2 LSB
-     - 1.22 LSB (tt); 0.97 at ss_hot
+     - 1.34 LSB (tt); 1.16 at least
      - model
-     - signoff sim at every corner, working tree of 2026-12-23
+     - CI run of commit 0cc62c6
    * - INL at 15 bits, stretch (inl15_stretch)
      - every corner
      - ≤ 1 LSB
-     - 2.44 LSB (tt), unmet
+     - 2.69 LSB (tt), unmet
      - model
-     - signoff sim at every corner, working tree of 2026-12-23
+     - CI run of commit 0cc62c6
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices make no
 noise in a transient, so the op-amps' densities come from .noise in phase 2 and the model carries
 them, with the sampling capacitors' kT/C, through the chopped decimation. At tt the estimate is
 6.6 uVrms of kT/C, 4.5 uVrms of Int1's white noise, 4.6 uVrms of its flicker noise and 0.5 uVrms
-from Int2.
+from Int2. The sampling capacitors are taken at the corner's MIM value, which at ff_hot gives
+7.6 uVrms of kT/C.
 
 INL is the largest deviation of the chopped result from the line through its values at -0.9 and
-+0.9 FS.
++0.9 FS, read at every step edge of the result. At tt the same result reads 1.26 LSB against its
+least-squares line, its analog part (Int2's residue added back) bends by 0.005 LSB, and the ideal
+loop alone gives 1.31 LSB, so quantisation sets the figure.
 
 .. figure:: figures/int1_open_loop.png
    :width: 700
 
-   Int1 open-loop gain and phase under its integrator load at tt, extracted (int1_ac, signoff sim
-   at tt, working tree of 2026-12-23, drawn by ``make datasheet``). The dashed line marks the
+   Int1 open-loop gain and phase under its integrator load at tt, extracted (int1_ac at tt in the
+   CI run of commit 0cc62c6, drawn by doc/plots.py). The dashed line marks the
    unity-gain frequency.
 
 .. figure:: figures/inl_osr256.png
    :width: 700
 
    INL of the chopped OSR-256 result at tt from the model, with the ideal modulator's own
-   deviation (inl, signoff sim at tt, working tree of 2026-12-23, drawn by ``make datasheet``).
+   deviation (inl at tt in the CI run of commit 0cc62c6, drawn by doc/plots.py).
    The dashed lines are the 14-bit limit and the dotted lines the 15-bit stretch limit.
 
 Trim
@@ -563,40 +586,49 @@ The gain is trimmed once, in production test at 1.8 V and 27 C, by the procedure
 ``ellipse_tally.trim``:
 
 1. With TRIM at 16, 21 inputs spread evenly over ±2 mV around +0.7 FS (+0.63 V) and 21 around
-   -0.7 FS are converted, one chopped OSR-256 conversion each.
-2. The gain is the difference of the two sides' mean results, u = Vr S / (N (N - 1)), over the
-   difference of their mean inputs, divided by the ideal modulator's gain at OSR 256 (1.0000402).
-3. Code c scales the DAC charge by 1 + (16 - c) s, so the gain at code c is G16 / (1 + (16 - c) s),
-   with s the trim unit of the schematic capacitors (0.0543%). The code whose gain is nearest 1
-   is picked and written to TRIM.
+   -0.7 FS are converted, one chopped OSR-256 conversion each. The same 42 conversions are made
+   again with TRIM at 0.
+2. At each code the gain is the difference of the two sides' mean results, u = Vr S / (N (N - 1)),
+   over the difference of their mean inputs, divided by the ideal modulator's gain at OSR 256
+   (1.0000402).
+3. Code c scales the DAC charge by 1 + (16 - c) s, so the gain at code c is G16 / (1 + (16 - c) s).
+   The die's own step s follows from the two fitted gains, G16 (1 + 0 s) = G0 (1 + 16 s), because
+   the drawn array's unit (0.0507% at ff_hot to 0.0534% at ss_cold) differs from the schematic's
+   (0.0543%) and a code far from 16 picked with the schematic's step would miss by up to 0.07%.
+4. The code whose gain is nearest 1 is picked and written to TRIM.
 
-``python3 -m ellipse_tally.trim FILE`` reads one conversion a line (trim code, input in volts, S)
-and prints gain_err_pct and code. The spread of the inputs averages the quantisation pattern of
-the chopped result out of the fitted gain.
+``python3 -m ellipse_tally.trim FILE`` reads one conversion a line (trim code, input in volts, S),
+needs conversions at two codes, and prints gain_err_pct, step_pct and code. A file that holds one
+code, or whose two fits give no rising step, is refused with exit status 2. The spread of the
+inputs averages the quantisation pattern of the chopped result out of the fitted gains. The test
+takes two fits of 42 chopped OSR-256 conversions, about 45 ms.
 
 The array moves the converter gain from code 16 by -0.80% at code 0 and by +0.77% at code 31 at the
 worst corner, in steps of 0.049% to 0.055% (trim_low, trim_high and the step rows above). The
-procedure returns a code for a fitted gain error from -15.5 s to +16.5 s (-0.84% to +0.90%), where
-the unrounded code lies between -0.5 and 31.5. Outside that range it returns no code, prints the
-code that would be needed and exits with status 1, and the part must be rejected. Note that a
-gain error beyond the array's own span but inside the procedure's range gets an end code, and
-its residual error can then exceed 0.05% FS. Every one of the 30 mismatch samples keeps code 16
-at every corner, because its error before trim (0.017% to 0.023%) is under half a step.
+procedure returns a code for a fitted gain error from -15.5 s to +16.5 s, where the unrounded code
+lies between -0.5 and 31.5. Outside that range it returns no code, prints the code that would be
+needed and exits with status 1, and the part must be rejected. A die's own gain error before trim
+is about +0.008%, under a fifth of a step, so with the testbench's references every die keeps
+code 16. The trim exists for an external reference's tolerance: trim_span trims each die again
+with REFP - REFN at the sources moved by -0.75, -0.4, +0.4 and +0.75% and holds its error after
+trim, at every corner, to 0.05% FS. A reference error below about -0.8% or above about +0.77% leaves the span at the worst corner.
 
 .. figure:: figures/trim_transfer.png
    :width: 700
 
    Converter gain change from code 16 against trim code, and the step between adjacent codes
    with the limits of trim_step_min and trim_step_max, from the printed bit weights of the first
-   mismatch sample at each corner (trim, signoff sim at each corner with 30 samples, working tree
-   of 2026-12-23, drawn by ``make datasheet``). The ss_cold and ss_hot curves coincide.
+   mismatch sample at each corner (trim in the CI run of commit 0cc62c6, drawn by doc/plots.py).
+   The ss_cold and ss_hot curves coincide.
 
-.. figure:: figures/trim_gain_error.png
+.. figure:: figures/trim_span.png
    :width: 700
 
-   Gain error before trim (code 16) and after one trim at 1.8 V and 27 C, 30 mismatch samples at
-   each corner, from the model with the extracted array (pre_err_pct_fs and post_err_pct_fs of the
-   same trim runs).
+   Gain error after one trim at 1.8 V and 27 C against the error before trim (code 16), for each
+   die with the testbench's references and with reference errors of -0.75, -0.4, +0.4 and +0.75%,
+   30 mismatch samples at each corner, from the model with the extracted array (pre_err_pct_fs,
+   post_err_pct_fs and the span figures of trim in the CI run of commit 0cc62c6, drawn by
+   doc/plots.py).
 
 Sources and references
 ----------------------
@@ -606,16 +638,19 @@ through 50 Ohm, and CLK with 2 ns edges through 50 Ohm. A source with a higher i
 the figures in two ways.
 
 The references carry the DC current of the common-mode divider, 0.38 uA at tt, and the DAC's
-switching current. The mean switching current on each reference line is
+switching current. Each uA of DC that flows through both 50 Ohm lines lowers REFP - REFN by 100 uV
+and raises the gain by 0.011%; the trim bench reads 38 uV of drop at tt from the divider alone.
+The testbench's references have no decoupling, so the charge of each DAC step settles within
+nanoseconds in its phase 2 and the switching current leaves no drop at the end of the phase. A
+reference decoupled by a large capacitor behind its source impedance R would instead carry the
+mean switching current on each line
 
     I = fs Cs (Vr / 2) (1 - (u / Vr)^2)
 
-with fs = 1 MHz and Cs = 1 pF, which is 0.45 uA at zero input and 0.09 uA at 0.9 FS. Each uA that
-flows through both 50 Ohm lines lowers REFP - REFN by 100 uV and raises the gain by 0.011%. The
-trim bench reads 38 uV of drop at tt from the divider alone. The part of the current that follows
-u^2 adds a cubic term to the transfer, which the INL figures include for 50 Ohm and which grows in
-proportion to the reference impedance. A higher input impedance slows the input's settling in
-phase 1, which the figures do not cover.
+with fs = 1 MHz and Cs = 1 pF, 0.45 uA at zero input and 0.09 uA at 0.9 FS, whose part that
+follows u^2 adds a cubic term to the transfer in proportion to R. The model holds that term
+(reference_impedance) and the figures here take it as zero. A higher input impedance slows the
+input's settling in phase 1, which the figures do not cover.
 
 Rows not met
 ------------
@@ -629,7 +664,9 @@ Rows not met
      - Reason
    * - inl15_stretch
      - ≤ 1 LSB at 15 bits
-     - 2.44 LSB at tt (model)
-     - The ideal modulator alone gives 2.36 LSB at 15 bits (1.18 LSB at 14 bits) against the
-       end-point line at OSR 256, so the quantisation of the loop, not the analog blocks, sets the
-       figure. It is a stretch row and gates nothing.
+     - 2.63 LSB at tt (model)
+     - The ideal modulator alone gives 2.63 LSB at 15 bits against the end-point line at OSR 256,
+       read at every step edge, so the loop's quantisation, not the analog blocks, sets the
+       figure. Of three attempts in the model (other loop gains, a fixed offset after the
+       chopper, a three-level quantiser) only the three-level quantiser reaches it, 0.77 LSB at tt,
+       and its circuit is not built. It is a stretch row and gates nothing.

@@ -511,6 +511,91 @@ the same spec table to the digit, took 1336 s (commit a8d1468, documents only) a
 20735e4, the ngspice runner tidied), so the same work varies by about 30% on this machine. The 8
 to 13 minutes left under CI's 30 are for the model's benches, the sequencer's bench and its flow.
 
+CI within 150 core-minutes
+   The clean-clone CI run of commit e64fa18 took 31 min 21 s and 206 core-minutes on 8 cores. Two
+   causes held most of it: the conversion at trtol 1 (entry "Conversion transient at trtol 1"
+   below), and the offset bench, 30 samples of one charge transfer and two chopper transients,
+   run a second time over all 30 samples by the planted chopper slip. The offset bench now runs
+   the chopper bench alone, whose state-0 transient gives the unchopped offset and, from its
+   summing nodes, the op-amp's offset and the injection. At zero input the gain before trim moves
+   nothing, and the gain over mismatch (int1_gain_error_samples) comes from the trim bench's
+   static measurement, now at every corner. The chopper slip is judged on offset_chopped_corners,
+   the nominal die at the four corners: 4 runs of the bench against 30 (72 mV of chopped offset at
+   ff_hot with the slip, 0.65 uV at most without). No row, corner or sample was dropped.
+
+   The clean-clone CI run of commit 0cc62c6 on 2026-12-23 (``/usr/bin/time .ci/run`` with an empty
+   HOME and CI=true) took 19 min 44 s and 146 core-minutes of user time (8766 s, and 169 s of
+   system time), and ended in SIGNOFF PASS for all three configurations with 258 pytest tests
+   passed. The main configuration's spec check took 1129 s of it and its faults 37 s. The table
+   gives each bench's runs in that check and the sum of their wall times, read from the times of
+   each run folder's files; conv runs its transient with four short model benches beside it, and
+   the offset bench two chopper transients with Int2's operating point. The allocation is the
+   share of the 150 core-minutes that each bench may take, which later work keeps; the sums of wall
+times add up to 146 minutes, close to the run's 146 core-minutes of user time.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - Sum of wall times
+        - Longest run
+        - Allocation
+      * - conv
+        - 6
+        - 61.5 min
+        - 10 min 38 s
+        - 62 core-min
+      * - offset (30 samples at ss_hot, the nominal die at 4 corners)
+        - 34
+        - 32.1 min
+        - 74 s
+        - 32 core-min
+      * - trim (30 samples at 4 corners)
+        - 120
+        - 19.7 min
+        - 18 s
+        - 20 core-min
+      * - comp
+        - 4
+        - 7.4 min
+        - 117 s
+        - 8 core-min
+      * - int1_ac
+        - 4
+        - 7.3 min
+        - 113 s
+        - 7 core-min
+      * - inl
+        - 4
+        - 6.0 min
+        - 95 s
+        - 6 core-min
+      * - reset_cm
+        - 4
+        - 5.3 min
+        - 90 s
+        - 5 core-min
+      * - seq_flow (two cores)
+        - 1
+        - 2.7 min
+        - 161 s
+        - 3 core-min
+      * - transfer
+        - 4
+        - 2.1 min
+        - 34 s
+        - 2 core-min
+      * - ota_start, sw_ron, noise, bias_start, int2_ac, seq_bench
+        - 21
+        - 1.6 min
+        - 8 s
+        - 2 core-min
+
+   The rest, 3 core-minutes, is the drawn cells' own configurations, the faults, the builds and
+   pytest. The allocations add up to 150 core-minutes with no margin left, so the next bench that
+   joins CI must come with a saving of its own.
+
 Model, trim procedure and sequencer
 -----------------------------------
 

@@ -95,7 +95,8 @@ def read_table(path, columns):
 
 
 def read_values(run):
-    """{(row, corner, sample): value} from a run's spec/values.csv; sample is 0 for a nominal run."""
+    """{(row, corner, sample): value} from a run's spec/values.csv; sample is 0 for a nominal run,
+    and a row's conditions (vin_fs=0.7) stay with its corner."""
     path = Path(run) / "spec" / "values.csv"
     if not path.is_file():
         raise PlotError(f"no {path}")
@@ -110,6 +111,8 @@ def read_values(run):
                 key = (record["row"], where[0], int(where[2]))
             elif len(where) == 1:
                 key = (record["row"], where[0], 0)
+            elif all("=" in word for word in where[1:]):
+                key = (record["row"], " ".join(where), 0)
             else:
                 raise PlotError(f"{path}: cannot read the place {record['where']!r}")
             if not math.isfinite(value):

@@ -158,10 +158,8 @@ print ctl_settled
 """
 
 
-def swing_deck(header, netlist, opamp, sweep):
-    start, stop, step = sweep
-    return f"""* {opamp} op-amp: input difference against output difference
-{cells_text(header, netlist)}
+def servoed_copy(header, netlist, opamp):
+    return f"""{cells_text(header, netlist)}
 {static_copy(opamp)}
 {cmfb_hold(opamp)}
 * bench servo: sets the input difference e that holds the output difference near v(target); v(null)
@@ -169,7 +167,13 @@ def swing_deck(header, netlist, opamp, sweep):
 vtarget target 0 0
 vnull null 0 0
 bservo e 0 v = v(target) + v(null) - v(outp) + v(outn)
+"""
 
+
+def swing_deck(header, netlist, opamp, sweep):
+    start, stop, step = sweep
+    return f"""* {opamp} op-amp: input difference against output difference
+{servoed_copy(header, netlist, opamp)}
 .control
 set num_threads=1
 set wr_singlescale
@@ -305,13 +309,7 @@ def offset_deck(header, netlist, opamp):
     """The input that holds the op-amp's output difference at zero: one operating point with the
     servo of the swing deck, then a second with its null set to the first's input."""
     return f"""* {opamp} op-amp: input offset at zero output
-{cells_text(header, netlist)}
-{static_copy(opamp)}
-{cmfb_hold(opamp)}
-vtarget target 0 0
-vnull null 0 0
-bservo e 0 v = v(target) + v(null) - v(outp) + v(outn)
-
+{servoed_copy(header, netlist, opamp)}
 .control
 set num_threads=1
 {hold_control(opamp)}

@@ -32,85 +32,81 @@ with c1 = 1/2, c2 = 0.15 and b0 : a1 : a2 = 1 : 1.5 : 2.667. The chopped result 
 
 Int1 (et_int1_ota and et_int1_sc) is drawn, and every figure below that involves it comes from
 its extracted layout (capacitance only) with the other blocks as schematics (transistor level,
-kit models, junction areas and estimated wire loads). The figures come from the `signoff run`
-of every configuration in `.ci/run` on a clean clone of commit 18a7fbd on 2026-12-23 (the
-spec table that it leaves in build/signoff/ellipse_tally/spec/table.md), at the four corners of
-the specification (tt 1.8 V 27 C, ss_cold 1.62 V -10 C, ss_hot 1.62 V 70 C, ff_hot 1.98 V 70 C)
-and, where a row asks for it, 30 mismatch samples. The worst value is given. CI runs every row
-again on each landing.
+kit models, junction areas and estimated wire loads). The model's figures come from the model fed
+by the transistor benches of the same corner and sample. Every figure comes from the `signoff
+run` of each configuration in `.ci/run` on a clean clone of commit 0cc62c6 on 2026-12-23, with
+an empty HOME (the spec tables that it leaves in build/signoff/NAME/spec/table.md), at the four
+corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -10 C, ss_hot 1.62 V 70 C, ff_hot
+1.98 V 70 C) and, where a row asks for it, 30 mismatch samples. The worst value is given. That
+run ended in SIGNOFF PASS for all three configurations, with 258 pytest tests passed, in 19 min
+44 s on 8 cores and 146 core-minutes of user time. CI runs every row again on each landing.
 
 | row | limit | value | from |
 |---|---|---|---|
 | int1_gain | at least 80 dB | 85.9 dB (ff_hot); 96.4 dB at tt | extracted |
 | int1_gain_stretch (tt) | at least 90 dB | 96.4 dB | extracted |
-| int1_ugb | at least 12 MHz | 19.0 MHz (ss_cold) | extracted |
-| int1_pm | at least 60 deg | 88.2 deg (ss_cold) | extracted |
-| int1_cm1_pm | at least 45 deg | 96.7 deg (ff_hot) | extracted |
-| int1_cm2_pm | at least 45 deg | 129.1 deg (ff_hot) | extracted |
+| int1_ugb | at least 12 MHz | 17.4 MHz (ss_cold) | extracted |
+| int1_pm | at least 60 deg | 83.4 deg (ff_hot) | extracted |
+| int1_cm1_pm | at least 45 deg | 97.1 deg (ff_hot) | extracted |
+| int1_cm2_pm | at least 45 deg | 127.6 deg (ff_hot) | extracted |
 | int2_pm | at least 60 deg | 75.8 deg (ff_hot) | schematic |
 | int2_cm_pm | at least 45 deg | 92.1 deg (ss_cold) | schematic |
 | bias_startup | at most 20 us | 0.0015 us (ss_cold) | schematic |
-| conv_tt (-0.5, 0, +0.7 FS) | at most 0.1% FS | 0.0496% FS (-0.5 and +0.7 FS), 0 at 0 FS | extracted Int1 |
-| conv_p07 | at most 0.1% FS | 0.0496% FS at every corner | extracted Int1 |
+| conv_tt (-0.5, 0, +0.7 FS) | at most 0.1% FS | 0.0496% FS at +0.7 FS, 0 at -0.5 and 0 FS | extracted Int1 |
+| conv_p07 | at most 0.1% FS | 0.0992% FS (ss_cold, codes 1414 and -1414); 0.0496% FS at the other corners | extracted Int1 |
 | supply_current (tt) | at most 500 uA | 303 uA (236 uA at ss_cold, 412 uA at ff_hot, printed only) | extracted Int1 |
-| trim_low | at most -0.775% | -0.803% (ff_hot, 30 samples) | extracted Int1 |
-| trim_high | at least +0.725% | +0.766% (ff_hot, 30 samples) | extracted Int1 |
-| trim_step_max | at most 0.06% | 0.0554% (ss_cold, 30 samples) | extracted Int1 |
-| trim_step_min | at least 0.04% | 0.0492% (ff_hot, 30 samples) | extracted Int1 |
-| int1_gain_error (project row) | at most 0.03% | 0.0067% (ff_hot) | extracted Int1 |
-| int1_gain_error_samples (project row, ss_hot) | at most 0.03% | 0.0073% (30 samples) | extracted Int1 |
+| model_match | at most 0.1% FS | 0.0496% FS (tt: the model's word is 2828, the transistors' 2826) | model against extracted Int1 |
+| model_match_uv (project row) | at most 15 uV | 14.4 uV (ff_hot); 13.2 at ss_cold, 6.2 at ss_hot, 2.2 at tt, with the ideal modulator 48.4, 16.3, 23.2 and 34.7 uV away | model against extracted Int1 |
+| conv_seq (project row) | 0 | 0 at every corner | logic in the transistor run |
+| gain_trimmed | at most 0.05% FS | 0.0095% FS (ff_hot, sample 26) | model |
+| gain_pretrim (printed) | none | 0.0066% to 0.0095% FS; every die keeps code 16 | model |
+| trim_span (project row) | at most 0.05% FS | 0.0282% FS (ff_hot, sample 28) over reference errors of -0.75, -0.4, +0.4 and +0.75% | model |
+| trim_low | at most -0.775% | -0.804% (ff_hot) | model of the extracted array |
+| trim_high | at least +0.725% | +0.767% (ff_hot) | model of the extracted array |
+| trim_step_max | at most 0.06% | 0.0555% (ss_cold) | model of the extracted array |
+| trim_step_min | at least 0.04% | 0.0492% (ff_hot) | model of the extracted array |
+| int1_gain_error (project row) | at most 0.03% | 0.0083% (tt) | extracted Int1 |
+| int1_gain_error_samples (project row, static bench, 4 corners) | at most 0.03% | 0.0095% (ff_hot, sample 26) | extracted Int1 |
+| offset_chopped (ss_hot) | at most 50 uV | 1.55 uV (sample 9) | model |
+| offset_chopped_corners (project row, nominal die) | at most 50 uV | 0.65 uV (ss_hot) | model |
+| offset_unchopped (printed, ss_hot) | none | 0.089 to 5.8 mV over 30 samples | model |
+| int1_offset (printed, ss_hot) | none | 0.11 to 5.8 mV over 30 samples | extracted Int1 |
+| chop_residual (printed, ss_hot) | none | 0.029 to 1.55 uV over 30 samples | extracted Int1 |
+| noise | at most 40 uVrms | 10.2 uVrms (ff_hot), an estimate | model |
+| inl14 | at most 2 LSB | 1.34 LSB (tt); 1.16 at least | model |
+| inl15_stretch | at most 1 LSB | 2.69 LSB (tt), missed | model |
 | bias_dead_start (project row) | at most 20 us | 6.7 us (tt) | schematic |
 | ota_start (project row) | at most 20 us | 0.80 us (ss_cold) | extracted Int1 |
 | comp_errors (project row) | 0 | 0 at every corner | extracted Int1 |
-| comp_margin (project row) | at least 0 ns | 2.45 ns (ff_hot, window 3.06 ns) | extracted Int1 |
+| comp_margin (project row) | at least 0 ns | 2.48 ns (ff_hot) | extracted Int1 |
 | sw_ron (project row) | at most 10 kOhm | 7.3 kOhm (ss_cold) | extracted Int1 |
-| reset_cm (project row) | at most 50 mV | 19.3 mV (ss_cold) | extracted Int1 |
-| int1_offset (printed, ss_hot) | none | 0.30 to 4.5 mV unchopped over 30 samples | extracted Int1 |
-| chop_residual (printed, ss_hot) | none | 0.025 to 2.2 uV over 30 samples, near the bench's numerical floor of about 1 uV | extracted Int1 |
-
-The model and logic rows, and the conversion with et_seq in the loop, come from single benches
-run with `signoff sim` on the working tree of this landing on 2026-12-23 (named below), before
-the CI run that lands it:
-
-| row | limit | value | from |
-|---|---|---|---|
-| model_match (tt) | at most 0.1% FS | 0: the model's chopped OSR-64 word of +0.7 FS is 2826, as the transistors' (conv at tt) | model against extracted Int1 |
-| conv_seq (project row, tt) | 0 | 0: S from et_seq is 2826, the Python decimation of the same D trace (conv at tt) | logic in the transistor run |
-| conv_tt, conv_p07, supply_current with et_seq (tt, +0.7 FS) | as above | 0.0496% FS (codes 1412 and -1414), 303 uA (conv at tt) | extracted Int1 |
-| gain_trimmed | at most 0.05% FS | 0.0206% FS (tt, 30 samples); 0.0181% FS (ss_hot, 2 samples) (trim at tt and ss_hot) | model |
-| gain_pretrim (printed) | none | 0.0195 to 0.0206% FS (tt, 30 samples); every die stays at code 16 | model |
-| offset_chopped (ss_hot, 30 samples) | at most 50 uV | 2.19 uV (sample 12); 0.025 uV at least (offset at ss_hot) | model |
-| offset_unchopped (printed, ss_hot) | none | 0.30 to 4.47 mV over 30 samples (offset at ss_hot) | model |
-| int1_gain_error_samples (project row, ss_hot) now from the offset bench | at most 0.03% | 0.0073% (30 samples, offset at ss_hot) | extracted Int1 |
-| noise | at most 40 uVrms | 9.80 uVrms (ff_hot), 9.21 at tt, an estimate (noise at 4 corners) | model |
-| inl14 | at most 2 LSB | 1.22 LSB (tt); 0.97 to 1.22 over the 4 corners (inl at 4 corners) | model |
-| inl15_stretch | at most 1 LSB | 2.44 LSB (tt), missed; quantisation alone gives 1.18 LSB14 (inl at 4 corners) | model |
-| seq_bench, seq_bench_cases, seq_reset | 0; at least 20; 0 | 0 failures in 23 conversions, 0 unknown outputs (seq_bench) | logic, Icarus |
-| seq_route, seq_setup_slow, seq_hold_slow, seq_setup_fast, seq_hold_fast | 0; at least 0 ns | 0 routing violations; setup slack 7.09 ns (slow) and 8.80 ns (fast), hold slack 1.21 ns (slow) and 0.22 ns (fast), 5% derate (seq_flow) | logic, OpenROAD on sky130hd |
+| reset_cm (project row) | at most 50 mV | 19.2 mV (ss_cold) | extracted Int1 |
+| seq_bench, seq_bench_cases, seq_reset | 0; at least 20; 0 | 0 failures in 35 cases, 0 unknown outputs | logic, Icarus |
+| seq_route, seq_setup_slow, seq_hold_slow, seq_setup_fast, seq_hold_fast | 0; at least 0 ns | 0 routing violations; setup slack 6.62 ns (ss_n40C_1v60) and 8.80 ns (fast), hold slack 0.87 ns and 0.23 ns, 5% derate | logic, OpenROAD on sky130hd |
 
 The two drawn cells pass their own analog configurations (signoff/et_int1_ota.toml and
 signoff/et_int1_sc.toml: DRC with the kit's KLayout deck and Magic, LVS, extraction), with a
 block-alone row each: the op-amp's gain on a 10 uA bench bias (96.4 dB at tt, 91.8 dB at ff_hot)
-and the trim array's effective unit (0.0521% at tt, 0.0534% at ss_cold, 0.0507% at ff_hot). A
-planted layout slip (trim units left off the bridge node) is caught by LVS.
+and the trim array's effective unit (0.0508% at ff_hot to 0.0534% at ss_cold). A planted layout
+slip (trim units left off the bridge node) is caught by LVS, a chopper slip by
+offset_chopped_corners, a chopper gate on the wrong select line by sw_ron, and a sequencer that
+counts the held-over decision by seq_bench.
 
-The conversion rows sit one chopped half-step (0.0496% FS) from the ideal modulator. The
-charge-transfer bench reads the gain before trim 0.004% to 0.007% above unity, and the ideal
-chopped code of +0.7 FS moves from 1412 to 1414 already at +0.01% of gain, so the unchopped
-offset of about -0.1 mV tips one of the two halves. A gain error of +0.14% would be needed to
-miss the row. The earlier +0.05% gain error, from et_vcm's divider drawing 4.58 uA through the
-references' 50 Ohm, is gone with a divider of 0.38 uA.
+The conversion rows sit one or two chopped half-steps (0.0496% FS each) from the ideal modulator.
+The gain before trim is 0.007% to 0.008% above unity, and the ideal chopped code of +0.7 FS moves
+from 1412 to 1414 already at +0.01% of gain, so a few microvolts of offset decide the halves'
+codes. At ss_cold both halves read 1414, two half-steps, within the 0.1% FS limit. A gain error
+of +0.14% would be needed to reach a third half-step.
+
+model_match_uv holds the transistors' unquantised chopped result (Int2's residue of each half
+added back) against the model's, and the ideal modulator's distance is printed beside it. At
+ss_cold the two distances are close (13.2 against 16.3 uV): the model's gain comes from the
+charge-transfer bench, whose resolution is about 0.002% of gain, 13 uV at +0.7 FS.
 
 The op-amp benches take their bias from et_bias, whose constant-gm current follows its resistor
-and so runs 21% low at ss_cold and 34% high at ff_hot. At ff_hot Int1 then draws 314 uA (its
-budget is 250 uA) and its gain is 85.9 dB, under the 86 dB design target but above the 80 dB
-limit. The design notes give the reason the reference is kept.
-
-The figures of the last four paragraphs come from the same CI run (the two cells' own
-configurations, and int1_ac, transfer and conv of the main one), except two: the 4.58 uA, an
-operating point of et_vcm alone at tt before its divider was changed, and the bias current's
-spread over the corners (7.9 uA on IB1 at ss_cold and 13.4 uA at ff_hot against 10 uA), from the
-entry "Bias current across corners" of the design notes.
+and so runs 21% low at ss_cold and 34% high at ff_hot. At ff_hot Int1's gain is then 85.9 dB,
+under the 86 dB design target but above the 80 dB limit. The design notes give the reason the
+reference is kept.
 
 ## Cells
 
@@ -119,15 +115,15 @@ entry "Bias current across corners" of the design notes.
 | et_bias | xschem | beta-multiplier reference with cascoded mirrors and a start-up leg; sinks IB1 = 10 uA and IB2 = 5 uA |
 | et_vcm | xschem | 18-unit res_high_po divider from REFP to REFN (0.38 uA) with MIM decoupling |
 | et_chop | xschem | input polarity swap, LVT transmission gates |
-| et_int1_ota | xschem, drawn | two-stage op-amp: LVT PMOS folded cascode, two-pair CT CMFB, common-source stage, SC CMFB, Miller compensation; common-centroid input pair with dummies and guard ring (layout/et_int1_ota.tcl, 76 x 145 um) |
-| et_int1_sc | xschem, drawn | bottom-plate sampling, Cs 1 pF and Ci1 2 pF as 62.7 fF units in one common-centroid array, DAC switches, reset, bridged 5-bit trim array with its fixed 16 units interleaved with bit 4 (layout/et_int1_sc.tcl, 141 x 186 um) |
+| et_int1_ota | xschem, drawn | two-stage op-amp: LVT PMOS folded cascode, two-pair CT CMFB, common-source stage, SC CMFB, Miller compensation; common-centroid input pair with dummies and guard ring and its reset switch centred between the output trunks (layout/et_int1_ota.tcl, 76 x 149 um) |
+| et_int1_sc | xschem, drawn | bottom-plate sampling, Cs 1 pF and Ci1 2 pF as 62.7 fF units in one common-centroid array, DAC switches, reset, bridged 5-bit trim array with its fixed 16 units interleaved with bit 4, clocks brought in at the bottom edge in two groups placed alike about the centre (layout/et_int1_sc.tcl) |
 | et_int2_ota | xschem | single-stage LVT PMOS folded cascode with degenerated CT CMFB |
 | et_int2_sc | xschem | Cs2 150 fF, Ci2 1 pF, switches, reset |
 | et_adder | xschem | passive adder, 60 : 90 : 160 fF, reset every cycle |
 | et_comp | xschem | PMOS-input StrongARM latch, buffered outputs, gated set-reset latch |
 | et_clkgen | xschem | non-overlapping phases from kit standard cells and RC delays, DAC gating |
 | et_seq | SystemVerilog | sequencer: power-up reset, START, OSR_SEL latched at START, RST and CHOP, second-order cascaded-integrator decimation, S = D(+) - D(-) (rtl/et_seq.sv; testbench tb/et_seq_tb.sv) |
-| et_int1, et_int2, et_adc | SPICE | the integrators and the macro, with estimated wire loads (between the two drawn cells for et_int1) |
+| et_int1, et_int1_wires, et_int2, et_adc | SPICE | the integrators and the macro, with estimated wire loads (for et_int1 in et_int1_wires, between and beyond the two drawn cells) |
 
 Macro ports (et_adc): VDDA VDDD VSS INP INN REFP REFN CLK RST CHOP TRIM0 to TRIM4 D.
 
@@ -139,10 +135,12 @@ Two commands do the set-up and the run:
     make test     # what CI runs: builds from source, runs signoff on every configuration in signoff/, runs pytest
 
 `python3 -m ellipse_tally.trim CODES` runs the trim procedure on a file of measured chopped
-codes (one conversion a line: code, input in volts, S) and prints the gain error and the code to
-program. `make datasheet` runs int1_ac and inl at tt and the trim bench at every corner into build/datasheet and draws the datasheet's plots in doc/figures (outside CI). `make layout` draws the two Int1 cells into build/layout, `make figures`
-draws the committed layout pictures in doc/figures again from them, `make coefficients` checks
-the loop coefficients with the ideal model, and `make crossings` runs each block's shortest bench
+codes at trim codes 16 and 0 (one conversion a line: code, input in volts, S) and prints the gain
+error, the die's own trim step and the code to program. `make datasheet` runs int1_ac and inl at tt and the trim bench at every corner into build/datasheet and draws the datasheet's plots in doc/figures (outside CI); `python3 doc/plots.py --int1-ac R --inl R --trim R` draws them from a run folder R that holds those benches, such as build/signoff/ellipse_tally after `make test`. `make layout` draws the two Int1 cells into build/layout, `make figures`
+draws the committed layout pictures in doc/figures again from them, `make coupling` prints each
+differential pair's extracted coupling to the clocks in the two drawn cells, `make coefficients`
+checks the loop coefficients with the ideal model, `make stretch` runs the three attempts at the
+15-bit stretch row in the model (about 15 minutes, outside CI), and `make crossings` runs each block's shortest bench
 at the crossings of the specification's ranges (outside CI).
 
 The project needs the SKY130 kit at `$PDK_ROOT`, ngspice (with its d_cosim code model for
