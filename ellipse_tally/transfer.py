@@ -187,6 +187,7 @@ def transient_deck(cells, schedule, timing, name="transfer"):
 .save v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn) v({CTL})
 .tran 5n {stop:.12g}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

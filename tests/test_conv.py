@@ -136,3 +136,9 @@ def test_unquantised_result_matches_the_model_analog():
     # swapping the residues moves the result by their difference over c1 c2 N (N - 1) / 2
     swapped = unquantised(result.plain.bits[0], result.swapped.bits[0], residues[::-1], 64, k)
     assert swapped - value == pytest.approx((residues[1] - residues[0]) / (k.c1 * k.c2 * 64 * 63 / 2))
+
+
+def test_deck_runs_one_thread():
+    text = deck(Timing(), 0.7, "header", "netlist", "/tmp/et_seq.vvp")
+    control = text.split(".control")[1]
+    assert "set num_threads=1" in control.split("\nrun\n")[0]

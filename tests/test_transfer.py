@@ -135,3 +135,8 @@ def test_bottom_plate_echo_counts_toward_the_dac():
     assert fit.echo == pytest.approx(-0.025 * beta, rel=1e-6)
     figures = transfer.plain_figures(fit, np.zeros(len(schedule)), v1, schedule)
     assert figures["gain_err_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_transient_deck_runs_one_thread():
+    text = transfer.transient_deck("cells", Schedule.of(PLAIN), Timing())
+    assert "set num_threads=1" in text.split(".control")[1].split("\nrun\n")[0]
