@@ -596,6 +596,23 @@ times add up to 146 minutes, close to the run's 146 core-minutes of user time.
    pytest. The allocations add up to 150 core-minutes with no margin left, so the next bench that
    joins CI must come with a saving of its own.
 
+Two OpenMP threads in the command benches' runs
+   A second clean-clone CI run of the same benches (commit 106b90a, documents only after
+   0cc62c6) took 169 core-minutes where the first took 146, with every conversion at the same
+   time points and iterations and 35% more CPU time, so the machine's own speed set part of the
+   figure. The ngspice installed here is built with OpenMP, whose default is two threads. signoff's
+   .spiceinit sets one thread for the plain decks, but the command benches run ngspice in their
+   own folders, where no .spiceinit is read, and the conversion and charge-transfer decks did not
+   set it themselves (the other decks did). A charge-transfer run at tt took 50 s of CPU time for
+   27 s of wall time with two threads, and 31 s for 31 s with one, run one after the other. Both
+   decks now set ``num_threads=1``. The offset bench's sum of wall times fell from 29 to 22
+   minutes. The clean-clone CI run of that commit (b13bc88, 2026-12-23) gave the same spec table
+   as that of 0cc62c6 to the digit, in 22 min 13 s and 166 core-minutes (9966 s of user time).
+   The same one-thread charge-transfer run took 31 s before that CI run and 23 to 27 s after it,
+   so the machine ran at changing speed, and a CI run's user time here varies by about a quarter
+   for the same work. The allocations above are kept: the work is below the 146 core-minutes of
+   the run of 0cc62c6, by about the charge-transfer runs' second thread (about 14 core-minutes).
+
 Model, trim procedure and sequencer
 -----------------------------------
 

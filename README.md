@@ -39,7 +39,10 @@ an empty HOME (the spec tables that it leaves in build/signoff/NAME/spec/table.m
 corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -10 C, ss_hot 1.62 V 70 C, ff_hot
 1.98 V 70 C) and, where a row asks for it, 30 mismatch samples. The worst value is given. That
 run ended in SIGNOFF PASS for all three configurations, with 258 pytest tests passed, in 19 min
-44 s on 8 cores and 146 core-minutes of user time. CI runs every row again on each landing.
+44 s on 8 cores and 146 core-minutes of user time. The clean-clone CI run of commit b13bc88, which
+runs the conversion and charge-transfer decks on one ngspice thread, gave the same spec table to
+the digit (22 min 13 s, 166 core-minutes on a slower-running machine; the design notes give the
+run times). CI runs every row again on each landing.
 
 | row | limit | value | from |
 |---|---|---|---|
