@@ -610,8 +610,10 @@ Two OpenMP threads in the command benches' runs
    as that of 0cc62c6 to the digit, in 22 min 13 s and 166 core-minutes (9966 s of user time).
    The same one-thread charge-transfer run took 31 s before that CI run and 23 to 27 s after it,
    so the machine ran at changing speed, and a CI run's user time here varies by about a quarter
-   for the same work. The allocations above are kept: the work is below the 146 core-minutes of
-   the run of 0cc62c6, by about the charge-transfer runs' second thread (about 14 core-minutes).
+   for the same work. The allocations above are kept. The work is below the 146 core-minutes of
+   the run of 0cc62c6 by the charge-transfer runs' second thread, about 14 core-minutes by an
+   estimate from the one-run comparison above (about 80 such runs, 19 s each), which was not
+   measured in a whole CI run on a machine of steady speed.
 
 Model, trim procedure and sequencer
 -----------------------------------
