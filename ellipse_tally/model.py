@@ -12,9 +12,10 @@ integrating capacitor and on its summing node gives
 
 with d'[n] = (1 - e) d[n] + e d[n-1] and d[-1] = -1, where e is the share of the DAC charge that
 the bottom plates' coupling into the summing nodes moves one cycle late, u' is the input after the
-chopper (u, or -u with CHOP high), g Int1's gain before trim at code 16, o the input-referred offset of the chopper state, q(code) the DAC charge of the trim code
-against code 16, p1 and p2 the summing nodes' parasitic capacitance against each sampling
-capacitor (so c p against the integrating capacitor), and Vr' the reference difference at the
+chopper (u, or -u with CHOP high), g Int1's gain before trim at code 16, o the input-referred
+offset of the chopper state, q(code) the DAC charge of the trim code against code 16, p1 and p2
+the summing nodes' parasitic capacitance against each sampling capacitor (so c p against the
+integrating capacitor), and Vr' the reference difference at the
 sources (its own error included) less the drop of the mean reference current in a decoupled
 reference's source impedance. The references of the testbenches have no decoupling and settle
 within each phase 2, so there that impedance is zero. Int2's reset holds its summing nodes at
@@ -280,12 +281,11 @@ class Loop:
     def decide(self, y):
         return quantise(y, self.threshold)
 
-    def advance(self, u, v1, v2, bits, vref=None, previous=None):
-        """The states one step on. previous holds the decisions of the step before (-1 after
-        reset); without it the late share of the DAC charge is taken as the decision's own."""
+    def advance(self, u, v1, v2, bits, previous, vref=None):
+        """The states one step on; previous holds the decisions of the step before (-1 after reset)."""
         k, errors = self.k, self.errors
         vref = self.vref(u) if vref is None else vref
-        dac = bits if previous is None else (1 - errors.dac_echo) * bits + errors.dac_echo * previous
+        dac = (1 - errors.dac_echo) * bits + errors.dac_echo * previous
         charge1 = k.c1 * ((1 + errors.gain) * self.seen(u) + self.offset - dac * vref * self.q)
         return (integrate(v1, charge1, self.int1, self.load1, self.hold1),
                 integrate(v2, k.c2 * v1, self.int2, self.load2, self.hold2))
@@ -299,7 +299,7 @@ class Loop:
         for n in range(steps):
             bits = self.decide(self.y(seen, v1, v2))
             code += (count - 1 - n) * bits
-            v1, v2 = self.advance(u, v1, v2, bits, vref, previous)
+            v1, v2 = self.advance(u, v1, v2, bits, previous, vref)
             previous = bits
         return v1, v2, code
 
@@ -321,7 +321,7 @@ def half(u, count, k=Coefficients(), errors=Errors(), chop=0, code=16, threshold
     previous = np.full(u.size, -1)
     for n in range(count):
         bits[:, n] = loop.decide(loop.y(seen, v1[:, n], v2[:, n]))
-        v1[:, n + 1], v2[:, n + 1] = loop.advance(u, v1[:, n], v2[:, n], bits[:, n], vref, previous)
+        v1[:, n + 1], v2[:, n + 1] = loop.advance(u, v1[:, n], v2[:, n], bits[:, n], previous, vref)
         previous = bits[:, n]
     return Half(bits, v1, v2)
 
@@ -499,8 +499,8 @@ def plateaus(count, k=Coefficients(), errors=Errors(), chop=0, code=16, threshol
             raise ParameterError(f"y falls with the input at step {n}: the pieces cannot be cut")
         bits = loop.decide((ya + yb) / 2)
         codes += (count - 1 - n) * bits
-        v1a, v2a = loop.advance(loop.seen(a), v1a, v2a, bits, previous=previous)
-        v1b, v2b = loop.advance(loop.seen(b), v1b, v2b, bits, previous=previous)
+        v1a, v2a = loop.advance(loop.seen(a), v1a, v2a, bits, previous)
+        v1b, v2b = loop.advance(loop.seen(b), v1b, v2b, bits, previous)
         previous = bits
         swing1 = max(swing1, np.max(np.abs(v1a)), np.max(np.abs(v1b)))
         swing2 = max(swing2, np.max(np.abs(v2a)), np.max(np.abs(v2b)))
