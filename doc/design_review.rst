@@ -256,8 +256,9 @@ benches of the same corner and sample (``ellipse_tally.parameters``).
        charge-transfer bench measures in the same run, and holds the unquantised chopped result
        against the model's; the ideal's distance is printed beside it. The model gained the DAC
        charge that the bottom-plate coupling moves one cycle late (0.0027% of gain at OSR 64).
-     - model_match_uv (project row, at most 15 uV, every corner): 2.2 uV at tt with the ideal
-       34.7 uV away (conv at tt); ``tests/test_conv.py``, ``tests/test_model.py``.
+     - model_match_uv (project row, at most 15 uV, every corner): 14.4 uV at ff_hot and 2.2 uV at
+       tt, with the ideal 48.4 and 34.7 uV away (clean-clone CI run of commit 0cc62c6);
+       ``tests/test_conv.py``, ``tests/test_model.py``.
    * - V4
      - INL was read on a grid of 1801 inputs against the end-point line, which under-reads the
        staircase of the chopped result (1.18 against 1.31 LSB14 for the ideal loop), and the
@@ -314,7 +315,8 @@ benches of the same corner and sample (``ellipse_tally.parameters``).
      - The noise bench reads the corner's MIM capacitance from two simulated squares; the model's
        step takes 1 + c (1 + p) and 1 + c p; Int2's offset is a named error from two operating
        points of its op-amp; R4 and R9 are corrected.
-     - noise at 4 corners (10.2 uVrms at ff_hot against 9.8 before); offset (offset_unchopped);
+     - noise at 4 corners (10.2 uVrms at ff_hot in the CI run of commit 0cc62c6, against 9.8 with
+       the nominal capacitors); offset (offset_unchopped);
        ``tests/test_model.py``, ``tests/test_blocks.py``.
    * - V10
      - CI took 31 min 21 s and 206 core-minutes on 8 cores, beyond what a 2-core machine can land
