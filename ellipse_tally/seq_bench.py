@@ -12,10 +12,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/et_seq.sv", "tb/et_seq_tb.sv"]
 CASES = ROOT / "tests" / "cases" / "seq_cases.txt"
-FIGURES = ("failures", "cases", "unknown_outputs")
+FIGURES = ("failures", "cases", "unknown_outputs", "wakes")
 
 # every line the testbench may print; anything else voids the run
-VERDICT = re.compile(r"(case|cut|reset) \S+ (?:osr (?:64|256) s -?\d+ expected -?\d+ )?(pass|FAIL)")
+VERDICT = re.compile(r"(case|cut|reset|wake) \S+ (?:osr (?:64|256|512) s -?\d+ expected -?\d+ )?(pass|FAIL)")
 DETAIL = re.compile(r"(mismatch|unknown) \S+ .+")
 FIGURE = re.compile(r"(\w+) = (\d+)")
 
@@ -26,10 +26,11 @@ class BenchError(RuntimeError):
 
 def parse(text):
     """{figure: count} from the testbench's output, checked against its own verdict lines."""
-    figures, checked, failed = {}, 0, 0
+    figures, checked, wakes, failed = {}, 0, 0, 0
     for number, line in enumerate(text.splitlines(), 1):
         if verdict := VERDICT.fullmatch(line):
             checked += verdict[1] == "case"
+            wakes += verdict[1] == "wake"
             failed += verdict[2] == "FAIL"
         elif figure := FIGURE.fullmatch(line):
             if figure[1] not in FIGURES or figure[1] in figures:
@@ -40,13 +41,15 @@ def parse(text):
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise BenchError(f"the testbench printed no {', '.join(missing)}")
-    if figures["cases"] != checked or figures["failures"] != failed:
-        raise BenchError(f"the summary ({figures['cases']} cases, {figures['failures']} failures) disagrees with "
-                         f"the verdicts printed ({checked} cases, {failed} failures)")
+    if figures["cases"] != checked or figures["wakes"] != wakes or figures["failures"] != failed:
+        raise BenchError(f"the summary ({figures['cases']} cases, {figures['wakes']} wakes, {figures['failures']} "
+                         f"failures) disagrees with the verdicts printed ({checked} cases, {wakes} wakes, "
+                         f"{failed} failures)")
     return figures
 
 
 def run(folder, cases=CASES):
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     program = folder / "et_seq_tb.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(program)] + [str(ROOT / source) for source in SOURCES],
