@@ -1,8 +1,9 @@
 """Chopped OSR-64 conversion of the whole circuit with et_seq in the loop, against the ideal
 modulator and against the model.
 
-et_seq runs in the transient through d_cosim and drives RST and CHOP as the product does: its
-power-up reset, the first half, the reset with the chop swap, the second half. The decisions are
+et_seq runs in the transient through d_cosim and drives RST, CHOP and PD as the product does: asleep
+after power-on, the WAKE, the first half, the reset with the chop swap, the second half, and asleep
+again at DONE. The decisions are
 read from D on the CLK rises that follow each fall of RST, decimated here and compared with the
 S that et_seq reports. The coefficients of the ideal modulator and of the model come from the
 schematic netlists in build/netlist, never from the simulated netlist, whose drawn cells are
@@ -37,7 +38,8 @@ class Timing:
     first_rise: float = 0.5e-6
     edge: float = 2e-9
     power_on: float = 0.2e-6
-    start_cycle: int = 12
+    start_cycle: int = 2
+    wake: int = 32
 
     def rise(self, cycle):
         return self.first_rise + cycle * self.period
@@ -48,16 +50,17 @@ class Timing:
 
     @property
     def start_window(self):
-        """START is high across the CLK rise of start_cycle, the first after the 12-cycle power-up reset."""
+        """START is high across the CLK rise of start_cycle, the first that et_seq takes after POR_N
+        rises (its synchronizer holds the two before)."""
         return self.rise(self.start_cycle) - 0.49 * self.period, self.rise(self.start_cycle) + 0.3 * self.period
 
     @property
     def stop(self):
-        """Room for two 3-cycle resets and two halves after START, and DONE.
+        """Room for the WAKE, two 3-cycle resets and two halves after START, and DONE.
 
         A sequencer slower than this gives no DONE by the end, which fails the run.
         """
-        return self.rise(self.start_cycle + 2 * (3 + self.count)) + 0.4 * self.period
+        return self.rise(self.start_cycle + self.wake + 2 * (3 + self.count)) + 0.4 * self.period
 
     @property
     def probe(self):
@@ -98,19 +101,21 @@ rinp inp_s inp 5k
 vinn inn_s 0 {0.9 - differential / 2:.9f}
 rinn inn_s inn 5k
 
-* clock, power-on, START and OSR 64
+* clock, power-on, START, AWAKE low and OSR 64
 vclk clk_s 0 pulse(0 {high} {timing.first_rise - edge / 2:.12g} {edge} {edge} {timing.period / 2 - edge:.12g} {timing.period})
 rclk clk_s clk 50
 vpor por_n 0 {pwl(power)}
 vstart start 0 {pwl(start)}
-vosr osr_sel 0 0
+vawake awake 0 0
+vosr1 osr_sel1 0 0
+vosr0 osr_sel0 0 0
 {trim}
 
 xadc vdda vddd 0 inp inn refp refn clk rst chop trim0 trim1 trim2 trim3 trim4 d et_adc
 
 {cosim.lines(program)}
 * the SC CMFB node is held at its continuous-time equivalent through the operating point and let
-* go inside the power-up reset
+* go inside the reset that RST holds from power-on
 {ngspice.cmfb_release(OTA, "xadc.v1p", "xadc.v1n", "xadc.vcmo")}
 * KLU cut the run time of a conversion by 28% with the same codes; no .noise runs here
 .options klu
@@ -222,8 +227,9 @@ def main():
     residues = [residue(data, timing, fall) for fall in (first, second)]
 
     outputs = cosim.result(results["conversion"], vddd)
-    if outputs["done"] != 1 or outputs["busy"] != 0:
-        raise RuntimeError(f"et_seq gave done {outputs['done']} and busy {outputs['busy']} at the end")
+    if outputs["done"] != 1 or outputs["busy"] != 0 or outputs["pd"] != 1 or outputs["err"] != 0:
+        raise RuntimeError(f"et_seq gave done {outputs['done']}, busy {outputs['busy']}, pd {outputs['pd']} and "
+                           f"err {outputs['err']} at the end")
 
     vref = coefficients.vref
     measured = chopped(plain, swapped, vref)

@@ -1,8 +1,8 @@
 """The sequencer et_seq inside an ngspice transient, through d_cosim and Icarus Verilog.
 
-The wrapper et_seq_cosim packs the inputs as one vector (clk, por_n, start, osr_sel, d) and the
-outputs as another (rst, chop, busy, done, s[17] .. s[0]); the shim maps the first node of each
-list to the most significant bit.
+The wrapper et_seq_cosim packs the inputs as one vector (clk, por_n, start, awake, osr_sel[1],
+osr_sel[0], d) and the outputs as another (rst, chop, pd, busy, done, err, s[18] .. s[0]); the shim
+maps the first node of each list to the most significant bit.
 """
 
 import subprocess
@@ -12,8 +12,10 @@ from . import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ["rtl/et_seq_cosim.sv", "rtl/et_seq.sv"]
-INPUTS = ("clk", "por_n", "start", "osr_sel", "d")
-OUTPUTS = ("rst", "chop", "busy", "done") + tuple(f"s{bit}" for bit in range(17, -1, -1))
+INPUTS = ("clk", "por_n", "start", "awake", "osr_sel1", "osr_sel0", "d")
+CONTROLS = ("rst", "chop", "pd", "busy", "done", "err")
+WIDTH = 19
+OUTPUTS = CONTROLS + tuple(f"s{bit}" for bit in range(WIDTH - 1, -1, -1))
 
 
 def compile_sequencer(folder):
@@ -70,7 +72,7 @@ def result(log, supply, name="seq"):
         if abs(voltage - supply / 2) < supply / 4:
             raise RuntimeError(f"{port} is between the rails ({voltage:.3f} V)")
         levels[port] = int(voltage > supply / 2)
-    code = sum(levels[f"s{bit}"] << bit for bit in range(18))
-    outputs = {port: levels[port] for port in OUTPUTS[:4]}
-    outputs["s"] = code - (1 << 18) if levels["s17"] else code
+    code = sum(levels[f"s{bit}"] << bit for bit in range(WIDTH))
+    outputs = {port: levels[port] for port in CONTROLS}
+    outputs["s"] = code - (1 << WIDTH) if levels[f"s{WIDTH - 1}"] else code
     return outputs

@@ -66,12 +66,22 @@ def test_crossings_both_ways():
     assert list(crossings(time, level, 1.0, falling=True)) == [2.5]
 
 
-def test_start_is_seen_on_one_rise_after_the_power_up_reset():
+def test_start_is_seen_on_the_first_rise_that_the_sequencer_takes():
+    # POR_N rises before rise 0, and the two-stage synchronizer holds et_seq in reset through rise 1
     timing = Timing()
     on, off = timing.start_window
     rises = [timing.rise(n) for n in range(40)]
-    assert [rise for rise in rises if on < rise < off] == [timing.rise(12)]
-    assert timing.power_on < timing.rise(0)
+    assert [rise for rise in rises if on < rise < off] == [timing.rise(2)]
+    assert timing.rise(-1) < timing.power_on < timing.rise(0)
+
+
+def test_outputs_are_probed_after_done():
+    # START at rise 2, 32 WAKE cycles, two 3-cycle resets and two halves of 64: DONE on rise 168
+    timing = Timing()
+    assert timing.cycle(timing.probe) == 168
+    assert timing.rise(168) < timing.probe < timing.stop < timing.rise(169)
+    assert Timing(count=256).cycle(Timing(count=256).probe) == 2 + 32 + 6 + 512
+    assert Timing(wake=0).cycle(Timing(wake=0).probe) == 136
 
 
 def test_deck_drives_only_power_on_start_and_static_pins():
@@ -79,8 +89,11 @@ def test_deck_drives_only_power_on_start_and_static_pins():
     assert "vinp inp_s 0 0.675000000" in text
     assert "vinn inn_s 0 1.125000000" in text
     assert "vtrim0 trim0 0 {vddd}" in text and "vtrim1 trim1 0 0" in text and "vtrim4 trim4 0 {vddd}" in text
-    # RST and CHOP come from et_seq's output bridge, never from a source
-    assert "vrst" not in text and "vchop" not in text
+    # RST, CHOP and PD come from et_seq's output bridge, never from a source
+    assert "vrst" not in text and "vchop" not in text and "vpd" not in text
+    assert "vawake awake 0 0\n" in text and "vosr1 osr_sel1 0 0\n" in text and "vosr0 osr_sel0 0 0\n" in text
+    bridge = next(line for line in text.splitlines() if line.startswith("aseq_out "))
+    assert bridge.split("] [")[1].split()[:6] == ["rst", "chop", "pd", "busy", "done", "err"]
     assert 'sim_args=["/tmp/et_seq.vvp"]' in text
 
 
