@@ -31,7 +31,7 @@ CODE = 16
 SECOND_CODE = 0
 CODES = 1 << model.TRIM_BITS
 LEVEL = 0.7 * model.FULL_SCALE
-WORD_LIMIT = 1 << 17
+WORD_LIMIT = 1 << 18
 
 # the quantisation error of a chopped result drifts over millivolts, so a spread of +-1 mV leaves
 # 0.0016% rms in the fitted gain, which reaches the 0.003% budget within 2 sigma; +-2 mV halves it
@@ -55,14 +55,14 @@ def trim_inputs(spread=SPREAD, count=CONVERSIONS):
 
 
 def check_words(sums, count):
-    """Chopped sums as integers; anything that is not count 18-bit words is refused."""
+    """Chopped sums as integers; anything that is not count 19-bit words is refused."""
     sums = np.asarray(sums)
     if sums.shape != (count,):
         raise TrimError(f"expected {count} chopped sums, got shape {sums.shape}")
     if not np.all(np.isfinite(sums)) or np.any(sums != np.round(sums)):
         raise TrimError("a chopped sum is not an integer")
     if np.any(sums < -WORD_LIMIT) or np.any(sums >= WORD_LIMIT):
-        raise TrimError("a chopped sum is outside the 18-bit range")
+        raise TrimError("a chopped sum is outside the 19-bit range")
     return sums.astype(np.int64)
 
 
@@ -188,7 +188,7 @@ def read_conversions(path):
         if not math.isfinite(vin):
             raise TrimError(f"{path}:{number}: the input is not finite")
         if not -WORD_LIMIT <= word < WORD_LIMIT:
-            raise TrimError(f"{path}:{number}: S = {word} is outside the 18-bit range")
+            raise TrimError(f"{path}:{number}: S = {word} is outside the 19-bit range")
         rows.append((code, vin, word))
     if not rows:
         raise TrimError(f"{path} holds no conversions")

@@ -112,7 +112,8 @@ def test_bad_words_fail():
     _, convert = part(16)
     inputs = trim.trim_inputs()
     good = convert(inputs, 16)
-    for words in (good[:-1], good + 0.5, np.where(np.arange(good.size) == 3, 1 << 17, good),
+    for words in (good[:-1], good + 0.5, np.where(np.arange(good.size) == 3, 1 << 18, good),
+                  np.where(np.arange(good.size) == 3, -(1 << 18) - 1, good),
                   np.where(np.arange(good.size) == 3, np.nan, good)):
         with pytest.raises(trim.TrimError):
             trim.trim(lambda inputs, code, words=words: words if code == 16 else convert(inputs, code), K)
@@ -164,8 +165,8 @@ def test_missing_file_fails(tmp_path, capsys):
     ("sixteen 0.63 41000", "is not a code"),
     ("40 0.63 41000", "outside 0 to 31"),
     ("16 nan 41000", "not finite"),
-    ("16 0.63 131072", "18-bit"),
-    ("16 0.63 -131073", "18-bit"),
+    ("16 0.63 262144", "19-bit"),
+    ("16 0.63 -262145", "19-bit"),
 ])
 def test_garbled_line_fails(tmp_path, line, message):
     path = tmp_path / "die.txt"
@@ -173,6 +174,24 @@ def test_garbled_line_fails(tmp_path, line, message):
     with pytest.raises(trim.TrimError, match=message):
         trim.read_conversions(path)
     assert trim.main([str(path)]) == 2
+
+
+def test_words_fill_nineteen_bits():
+    # 512 x 511 at OSR 512 and the two ends of a 19-bit word pass, beyond 18 bits in both signs
+    words = np.array([261632, -261632, 262143, -262144, 131072, -131073])
+    assert trim.check_words(words, words.size).tolist() == words.tolist()
+    assert trim.check_words(words[::-1], words.size).tolist() == words[::-1].tolist()
+    for word in (262144, -262145):
+        with pytest.raises(trim.TrimError, match="19-bit"):
+            trim.check_words(np.append(words, word), words.size + 1)
+
+
+def test_file_reads_nineteen_bit_words(tmp_path):
+    path = tmp_path / "die.txt"
+    path.write_text("# OSR 512 ends\n16 -0.63 -261632\n16 0.63 262143\n0 0.63 131072\n0 -0.63 -262144\n")
+    codes, inputs, sums = trim.read_conversions(path)
+    assert sums.tolist() == [-261632, 262143, 131072, -262144]
+    assert codes.tolist() == [16, 16, 0, 0]
 
 
 def test_missing_input_fails(tmp_path):
