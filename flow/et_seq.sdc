@@ -3,10 +3,10 @@ current_design et_seq
 create_clock -name clk -period 1000 [get_ports clk]
 set_clock_uncertainty 0.25 [get_clocks clk]
 
-# d moves behind the comparator's latch just after the CLK fall; start and osr_sel follow the
-# same edge
-set_input_delay -clock clk -clock_fall -max 20 [get_ports {d start osr_sel}]
-set_input_delay -clock clk -clock_fall -min 5 [get_ports {d start osr_sel}]
+# d moves behind the comparator's latch just after the CLK fall; the host's start, awake and
+# osr_sel follow the same edge
+set_input_delay -clock clk -clock_fall -max 20 [get_ports {d start awake osr_sel[*]}]
+set_input_delay -clock clk -clock_fall -min 5 [get_ports {d start awake osr_sel[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 [all_inputs -no_clocks]
 
 # the analog switches must see rst and chop within 10 ns of the CLK rise that starts phase 1

@@ -67,6 +67,24 @@ time_corner fast sky130_fd_sc_hd__ff_n40C_1v95.lib
 constrained "$out/sta_slow.log"
 constrained "$out/sta_fast.log"
 
+# leakage on VDDD with each fast library: the hot one (100 C, 1.95 V) bounds ff_hot (70 C, 1.98 V),
+# where the macro's PD current is worst, and the cold one is the corner timed above
+power_corner() {
+    cat > "$out/power_$1.tcl" <<TCL
+read_db $results/6_final.odb
+read_liberty $liberty/$2
+read_sdc $root/flow/et_seq.sdc
+report_power -digits 6
+TCL
+    openroad -no_init -no_splash -exit "$out/power_$1.tcl" > "$out/power_$1.log" 2>&1 || fail "OpenSTA stopped in the $1 power report ($out/power_$1.log)"
+    found=$(errors "$out/power_$1.log")
+    [[ -z $found ]] || { echo "$found" >&2; fail "error lines in $out/power_$1.log"; }
+    leakage "$out/power_$1.log" "$(nominal_voltage "$liberty/$2")"
+}
+
+leakage_hot=$(power_corner fast_hot sky130_fd_sc_hd__ff_100C_1v95.lib)
+leakage_cold=$(power_corner fast sky130_fd_sc_hd__ff_n40C_1v95.lib)
+
 setup_slow=$(slack "$out/sta_slow.log" setup)
 hold_slow=$(slack "$out/sta_slow.log" hold)
 setup_fast=$(slack "$out/sta_fast.log" setup)
@@ -77,3 +95,5 @@ echo "setup_slack_slow_ns = $setup_slow"
 echo "hold_slack_slow_ns = $hold_slow"
 echo "setup_slack_fast_ns = $setup_fast"
 echo "hold_slack_fast_ns = $hold_fast"
+echo "leakage_fast_hot_na = $leakage_hot"
+echo "leakage_fast_na = $leakage_cold"

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 CHECKS = Path(__file__).resolve().parent.parent / "flow" / "sta_checks.sh"
-OUTPUTS = ["rst", "chop", "busy", "done"] + [f"s[{bit}]" for bit in range(18)]
+OUTPUTS = ["rst", "chop", "pd", "busy", "done", "err"] + [f"s[{bit}]" for bit in range(19)]
 
 
 def check(tmp_path, command, text):
@@ -26,7 +26,9 @@ def sta_log(endpoint="busy output", slacks=None, setup="6.616085644382899", hold
 
 def test_constrained_block_passes(tmp_path):
     assert check(tmp_path, "constrained", sta_log())[0] == 0
-    assert check(tmp_path, "constrained", sta_log(endpoint="s[17] output"))[0] == 0
+    assert check(tmp_path, "constrained", sta_log(endpoint="s[18] output"))[0] == 0
+    assert check(tmp_path, "constrained", sta_log(endpoint="pd output"))[0] == 0
+    assert check(tmp_path, "constrained", sta_log(endpoint="err output"))[0] == 0
 
 
 def test_lost_output_delay_fails(tmp_path):
@@ -49,7 +51,7 @@ def test_one_output_unconstrained_or_missing_fails(tmp_path):
     assert check(tmp_path, "constrained", sta_log(slacks=slacks))[0] == 1
     del slacks["chop"]
     code, _, error = check(tmp_path, "constrained", sta_log(slacks=slacks))
-    assert code == 1 and "21 outputs" in error
+    assert code == 1 and "24 outputs" in error
 
 
 def test_slack_is_read_to_four_places(tmp_path):
@@ -70,3 +72,44 @@ def test_error_lines_are_found(tmp_path):
     assert code == 0
     assert [line.split(":", 2)[1] for line in found.splitlines()] == ["2", "3", "4", "5"]
     assert check(tmp_path, "errors", "[INFO RSZ-0098] No setup violations found\n")[1] == ""
+
+
+POWER = """\
+Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           4.461559e-06 5.326715e-07 2.488834e-06 7.483064e-06  31.0%
+Combinational        5.141733e-06 3.427739e-06 3.987558e-06 1.255703e-05  52.0%
+------------------------------------------------------------------------
+Total                1.234546e-05 4.876125e-06 6.920657e-06 2.414224e-05 100.0%
+                            51.1%        20.2%        28.7%
+"""
+
+
+def test_leakage_is_the_total_rows_leakage_over_the_supply(tmp_path):
+    # 6.920657 uW from 1.95 V; the internal, switching and total columns differ from it
+    assert check(tmp_path, "leak() { leakage $1 1.95; }; leak", POWER)[:2] == (0, "3549.055")
+    assert check(tmp_path, "leak() { leakage $1 1.8; }; leak", POWER)[:2] == (0, "3844.809")
+
+
+@pytest.mark.parametrize("text", [
+    POWER.replace("Total                1.2", "Sum                  1.2"),
+    POWER.replace("Leakage", "Switching2"),
+    POWER.replace("6.920657e-06", "0.000000e+00"),
+    POWER.replace("6.920657e-06", "-6.920657e-06"),
+    POWER.replace("6.920657e-06", "nan"),
+    POWER.replace("6.920657e-06", "6.920657e+06"),
+    POWER + POWER,
+    "",
+])
+def test_leakage_without_one_total_fails(tmp_path, text):
+    code, found, error = check(tmp_path, "leak() { leakage $1 1.95; }; leak", text)
+    assert code == 1 and "no leakage" in error and found == ""
+
+
+def test_supply_is_read_from_the_liberty(tmp_path):
+    text = 'library ("ff") {\n    voltage_unit : "1V";\n    nom_voltage : 1.9500000000;\n    nom_temperature : 100;\n'
+    assert check(tmp_path, "nominal_voltage", text)[:2] == (0, "1.9500000000")
+    assert check(tmp_path, "nominal_voltage", text.replace("1.95", "1.60"))[:2] == (0, "1.6000000000")
+    assert check(tmp_path, "nominal_voltage", text.replace("nom_voltage", "nom_current"))[0] == 1
+    assert check(tmp_path, "nominal_voltage", text.replace("1.9500000000", "0"))[0] == 1
