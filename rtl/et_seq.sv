@@ -14,8 +14,8 @@ module et_seq (
     output logic signed [18:0] s
 );
 
-    // the wake covers the slowest corner's 25 us with 20% to spare at 1 MHz, and the 12-cycle
-    // settling of Int1's SC common-mode loop that followed power-on before
+    // 32 cycles cover the slowest corner's wake of 25 us with 20% to spare at 1 MHz, and
+    // include the 12 cycles that Int1's SC common-mode loop needs after power-up
     localparam int WAKE_CYCLES = 32;
     localparam int RESET_CYCLES = 3;
     localparam int SYNC_STAGES = 2;
@@ -42,7 +42,8 @@ module et_seq (
 
     // written so that an unknown osr ends each half at a count that silicon can take (0x and x1
     // at 255, x0 and 1x at 511), where a compare with an unknown count would never end the half
-    assign last = count == 9'd511 || ((!osr[1] || osr[0]) && count == 9'd255) || (!osr[1] && !osr[0] && count == 9'd63);
+    assign last = count == 9'd511 || ((!osr[1] || osr[0]) && count == 9'd255) ||
+                  (!osr[1] && !osr[0] && count == 9'd63);
 
     // por_n is asserted at once and released through a synchronizer, so that every flip-flop
     // leaves reset on the same CLK rise
