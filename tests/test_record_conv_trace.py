@@ -21,9 +21,10 @@ make_seq_cases = load("make_seq_cases")
 
 TIMING = Timing()
 HIGH = 1.8
-# START is taken on the rise of cycle 12; RST falls after the rises of cycles 15 and 82
-FALLS = (15, 82)
-LEVELS = np.random.default_rng(3).choice([-1, 1], size=160)
+# START is taken on the rise of cycle 2; after the 32-cycle WAKE and each 3-cycle reset, RST falls
+# after the rises of cycles 37 and 104
+FALLS = (37, 104)
+LEVELS = np.random.default_rng(3).choice([-1, 1], size=180)
 
 
 def point(folder, vin_fs=0.7, corner="tt", end=None):
@@ -60,7 +61,7 @@ def test_recorded_trace_holds_the_known_decisions(tmp_path):
         assert case.held[index] == held
         assert list([case.plain, case.swapped][index]) == list(bits)
     # the held-over decision is the one before decision 0, never decision 0 itself
-    assert rows[0] == ("plain", -1, LEVELS[14]) and rows[1] == ("plain", 0, LEVELS[15])
+    assert rows[0] == ("plain", -1, LEVELS[FALLS[0] - 1]) and rows[1] == ("plain", 0, LEVELS[FALLS[0]])
     assert case.expected() == recorder.codes(rows)[0] - recorder.codes(rows)[1]
 
 
@@ -68,9 +69,9 @@ def test_trace_file_keeps_its_format(tmp_path):
     path = tmp_path / "trace.txt"
     recorder.record(point(tmp_path / "run"), path)
     lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    assert lines[0] == f"plain -1 {LEVELS[14]:+d}"
-    assert lines[TIMING.count + 1] == f"swapped -1 {LEVELS[81]:+d}"
-    assert lines[-1] == f"swapped 63 {LEVELS[145]:+d}"
+    assert lines[0] == f"plain -1 {LEVELS[FALLS[0] - 1]:+d}"
+    assert lines[TIMING.count + 1] == f"swapped -1 {LEVELS[FALLS[1] - 1]:+d}"
+    assert lines[-1] == f"swapped 63 {LEVELS[FALLS[1] + 63]:+d}"
 
 
 def test_short_waveform_fails(tmp_path):
