@@ -7,7 +7,7 @@ again at DONE. The decisions are
 read from D on the CLK rises that follow each fall of RST, decimated here and compared with the
 S that et_seq reports. The coefficients of the ideal modulator and of the model come from the
 schematic netlists in build/netlist, never from the simulated netlist, whose drawn cells are
-extracted and renumbered.
+extracted and renumbered. The host stops CLK after DONE, and the current asleep is read 50 us later.
 """
 
 import os
@@ -27,6 +27,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["spice/et_int1.spice", "spice/et_int2.spice", "spice/et_adc.spice"]
 OTA = "xadc.xint1.xota"
 RESIDUE = ("xadc.v2p", "xadc.v2n")
+SUPPLIES = ("vdda", "vddd", "vrefp", "vrefn")
+# the model's own benches run beside the conversion where the model rows are judged
+MODEL_POINT = 0.7
 
 
 @dataclass(frozen=True)
@@ -40,6 +43,8 @@ class Timing:
     power_on: float = 0.2e-6
     start_cycle: int = 2
     wake: int = 32
+    sleep: float = 55e-6
+    sleep_read: float = 50e-6
 
     def rise(self, cycle):
         return self.first_rise + cycle * self.period
@@ -55,16 +60,37 @@ class Timing:
         return self.rise(self.start_cycle) - 0.49 * self.period, self.rise(self.start_cycle) + 0.3 * self.period
 
     @property
-    def stop(self):
-        """Room for the WAKE, two 3-cycle resets and two halves after START, and DONE.
+    def done(self):
+        """The CLK rise that raises DONE and PD: the WAKE, two 3-cycle resets and two halves after START.
 
-        A sequencer slower than this gives no DONE by the end, which fails the run.
+        A sequencer slower than this gives no DONE when the outputs are probed, which fails the run.
         """
-        return self.rise(self.start_cycle + self.wake + 2 * (3 + self.count)) + 0.4 * self.period
+        return self.rise(self.start_cycle + self.wake + 2 * (3 + self.count))
 
     @property
     def probe(self):
-        return self.stop - 20e-9
+        return self.done + 0.38 * self.period
+
+    @property
+    def clock_stop(self):
+        """The host stops CLK low after the fall that follows DONE, and the macro sleeps."""
+        return self.done + 0.5 * self.period
+
+    @property
+    def stop(self):
+        return self.done + self.sleep
+
+    def clock(self, high):
+        """PWL points of CLK: 2 ns edges centred on each rise and fall, until clock_stop."""
+        points = [(0, 0)]
+        cycle = 0
+        while self.rise(cycle) < self.clock_stop:
+            rise = self.rise(cycle)
+            fall = rise + 0.5 * self.period
+            points += [(rise - self.edge / 2, 0), (rise + self.edge / 2, high),
+                       (fall - self.edge / 2, high), (fall + self.edge / 2, 0)]
+            cycle += 1
+        return points
 
 
 def pwl(points):
@@ -81,6 +107,8 @@ def deck(timing, vin_fs, header, netlist, program, code=16):
     levels = "\n".join(f'.include "{ROOT / level}"' for level in LEVELS)
     outputs = " ".join(f"v({node})" for node in ("d", "rst", "chop"))
     residue = " ".join(f"v({node})" for node in RESIDUE)
+    currents = " ".join(f"i({source})" for source in SUPPLIES)
+    others = " ".join(f"i({source})" for source in SUPPLIES[1:])
     probes = cosim.probes(timing.probe)
     return f"""* chopped conversion with et_seq in the loop, vin = {vin_fs} FS
 .include "{header}"
@@ -102,7 +130,7 @@ vinn inn_s 0 {0.9 - differential / 2:.9f}
 rinn inn_s inn 5k
 
 * clock, power-on, START, AWAKE low and OSR 64
-vclk clk_s 0 pulse(0 {high} {timing.first_rise - edge / 2:.12g} {edge} {edge} {timing.period / 2 - edge:.12g} {timing.period})
+vclk clk_s 0 {pwl(timing.clock(high))}
 rclk clk_s clk 50
 vpor por_n 0 {pwl(power)}
 vstart start 0 {pwl(start)}
@@ -119,7 +147,7 @@ xadc vdda vddd 0 inp inn refp refn clk rst chop trim0 trim1 trim2 trim3 trim4 d 
 {ngspice.cmfb_release(OTA, "xadc.v1p", "xadc.v1n", "xadc.vcmo")}
 * KLU cut the run time of a conversion by 28% with the same codes; no .noise runs here
 .options klu
-.save v(d) i(vdda) {residue} {' '.join(f'v({node})' for node in cosim.OUTPUTS)}
+.save v(d) {currents} {residue} {' '.join(f'v({node})' for node in cosim.OUTPUTS)}
 .tran 10n {timing.stop:.12g} 0 50n
 .control
 * this ngspice is built with OpenMP and runs two threads by default, which took 1.6 times the CPU
@@ -132,7 +160,7 @@ set wr_singlescale
 set wr_vecnames
 run
 rusage all
-wrdata conv.dat {outputs} i(vdda) {residue}
+wrdata conv.dat {outputs} i(vdda) {residue} {others}
 {probes}.endc
 .end
 """
@@ -206,6 +234,57 @@ def unquantised(plain, swapped, residues, count, coefficients):
     return (estimate(plain, vref) + residues[0] / scale - estimate(swapped, vref) - residues[1] / scale) / 2
 
 
+def delivered(data):
+    """Current that each of VDDA, VDDD, REFP and REFN delivers into the macro, one column each."""
+    return -data[:, [4, 7, 8, 9]]
+
+
+def mean(time, values, start, end):
+    """Time average of each column of values over start to end."""
+    window = (time >= start) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise RuntimeError(f"no waveform from {start * 1e6:.3f} to {end * 1e6:.3f} us")
+    return np.trapezoid(values[window], time[window], axis=0) / (time[window][-1] - time[window][0])
+
+
+def pin_sum(currents):
+    """The macro's current as pd_current counts it: each pin's current where it delivers, summed.
+
+    The common-mode string's current enters at REFP and leaves at REFN, so it is counted once.
+    """
+    return float(np.sum(np.maximum(currents, 0.0)))
+
+
+@dataclass(frozen=True)
+class Energy:
+    wake_nj: float
+    run_nj: float
+    osr256_nj: float
+    sleep_ua: float
+    mean_1hz_ua: float
+
+
+def energy(time, currents, levels, timing, first, last, count=256, rate=1.0):
+    """Energy of a chopped conversion from sleep, and the mean current at rate conversions a second.
+
+    The run from the PD fall to DONE is measured; a conversion of count decisions a half adds
+    2 (count - timing.count) cycles at the mean current of the measured halves. Between
+    conversions the macro draws the current read at least sleep_read after PD rose.
+    """
+    wake_start = timing.rise(timing.start_cycle)
+    halves = mean(time, currents, first, last)
+    extra = 2 * (count - timing.count) * timing.period
+    run_charge = mean(time, currents, wake_start, timing.done) * (timing.done - wake_start)
+    wake_charge = mean(time, currents, wake_start, first) * (first - wake_start)
+    charge = run_charge + halves * extra
+    duration = timing.done - wake_start + extra
+    sleep = mean(time, currents, timing.done + timing.sleep_read, timing.stop)
+    average = (charge + sleep * (1 / rate - duration)) * rate
+    return Energy(wake_nj=float(levels @ wake_charge) * 1e9, run_nj=float(levels @ run_charge) * 1e9,
+                  osr256_nj=float(levels @ charge) * 1e9, sleep_ua=pin_sum(sleep) * 1e6,
+                  mean_1hz_ua=pin_sum(average) * 1e6)
+
+
 def main():
     run = parameters.Run.from_environment()
     vin_fs = float(os.environ["SIGNOFF_VIN_FS"])
@@ -218,10 +297,11 @@ def main():
     def conversion():
         return ngspice.run({path: deck(timing, vin_fs, run.header, run.netlist, program)})[path]
 
-    jobs = {"conversion": conversion} | parameters.loop_benches(run)
+    modelled = abs(vin_fs - MODEL_POINT) < 1e-9
+    jobs = {"conversion": conversion} | (parameters.loop_benches(run) if modelled else {})
     results = parameters.side_by_side(jobs)
     data = np.loadtxt(path.parent / "conv.dat", skiprows=1)
-    if data.ndim != 2 or data.shape[1] < 7:
+    if data.ndim != 2 or data.shape[1] < 10:
         raise RuntimeError("conv.dat holds no waveform")
     (plain, first, _), (swapped, second, last) = halves(data, timing, vddd / 2)
     residues = [residue(data, timing, fall) for fall in (first, second)]
@@ -235,6 +315,33 @@ def main():
     measured = chopped(plain, swapped, vref)
     ideal = chopped_result(vin_fs * FULL_SCALE, timing.count, coefficients)
     word = coi2(plain) - coi2(swapped)
+    time = data[:, 0]
+    currents = delivered(data)
+    levels = np.array([float(os.environ["SIGNOFF_VDD"]), vddd, REFP, REFN])
+    spent = energy(time, currents, levels, timing, first, last)
+
+    print(f"code_plain = {coi2(plain)}")
+    print(f"code_swapped = {coi2(swapped)}")
+    print(f"result_plain_v = {estimate(plain, vref):.9f}")
+    print(f"result_swapped_v = {estimate(swapped, vref):.9f}")
+    print(f"chopped_v = {measured:.9f}")
+    print(f"ideal_chopped_v = {ideal:.9f}")
+    print(f"seq_word = {outputs['s']}")
+    print(f"python_word = {word}")
+    print(f"seq_diff = {abs(outputs['s'] - word)}")
+    print(f"c1 = {coefficients.c1:.6f}")
+    print(f"c2 = {coefficients.c2:.6f}")
+    print(f"err_pct_fs = {abs(measured - ideal) / FULL_SCALE * 100:.6f}")
+    print(f"v2_end_plain_v = {residues[0]:.9f}")
+    print(f"v2_end_swapped_v = {residues[1]:.9f}")
+    print(f"idda_ua = {mean(time, currents, first, last)[0] * 1e6:.3f}")
+    print(f"wake_energy_nj = {spent.wake_nj:.4f}")
+    print(f"run_energy_nj = {spent.run_nj:.4f}")
+    print(f"energy_osr256_nj = {spent.osr256_nj:.4f}")
+    print(f"sleep_current_ua = {spent.sleep_ua:.5f}")
+    print(f"mean_current_1hz_ua = {spent.mean_1hz_ua:.5f}")
+    if not modelled:
+        return 0
 
     errors = parameters.loop_errors(results, sampling, coefficients)
     predicted = model.chopped(vin_fs * FULL_SCALE, timing.count, coefficients, errors)
@@ -244,33 +351,15 @@ def main():
     analog = unquantised(plain, swapped, residues, timing.count, replace(coefficients, c1=measured_c1))
     ideal_analog = model.chopped(vin_fs * FULL_SCALE, timing.count, coefficients).analog[0]
 
-    window = (data[:, 0] >= first) & (data[:, 0] <= last)
-    current = -np.trapezoid(data[window, 4], data[window, 0]) / (data[window, 0][-1] - data[window, 0][0])
-
-    print(f"code_plain = {coi2(plain)}")
-    print(f"code_swapped = {coi2(swapped)}")
-    print(f"result_plain_v = {estimate(plain, vref):.9f}")
-    print(f"result_swapped_v = {estimate(swapped, vref):.9f}")
-    print(f"chopped_v = {measured:.9f}")
-    print(f"ideal_chopped_v = {ideal:.9f}")
     print(f"model_chopped_v = {predicted.result[0]:.9f}")
     print(f"model_word = {predicted.sum[0]}")
-    print(f"seq_word = {outputs['s']}")
-    print(f"python_word = {word}")
-    print(f"seq_diff = {abs(outputs['s'] - word)}")
-    print(f"c1 = {coefficients.c1:.6f}")
     print(f"c1_measured = {measured_c1:.6f}")
-    print(f"c2 = {coefficients.c2:.6f}")
-    print(f"err_pct_fs = {abs(measured - ideal) / FULL_SCALE * 100:.6f}")
     print(f"model_diff_pct_fs = {abs(predicted.result[0] - measured) / FULL_SCALE * 100:.6f}")
-    print(f"v2_end_plain_v = {residues[0]:.9f}")
-    print(f"v2_end_swapped_v = {residues[1]:.9f}")
     print(f"analog_v = {analog:.9f}")
     print(f"model_analog_v = {predicted.analog[0]:.9f}")
     print(f"ideal_analog_v = {ideal_analog:.9f}")
     print(f"model_diff_uv = {abs(predicted.analog[0] - analog) * 1e6:.3f}")
     print(f"ideal_diff_uv = {abs(ideal_analog - analog) * 1e6:.3f}")
-    print(f"idda_ua = {current * 1e6:.3f}")
     return 0
 
 

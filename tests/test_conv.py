@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from ellipse_tally import model
-from ellipse_tally.conv import Timing, crossings, decisions, deck, halves, reading, residue, unquantised
+from ellipse_tally.conv import (Timing, crossings, decisions, deck, energy, halves, mean, pin_sum, reading, residue,
+                                unquantised)
 from ellipse_tally.modulator import Coefficients
 
 TIMING = Timing(count=4)
@@ -78,8 +79,9 @@ def test_start_is_seen_on_the_first_rise_that_the_sequencer_takes():
 def test_outputs_are_probed_after_done():
     # START at rise 2, 32 WAKE cycles, two 3-cycle resets and two halves of 64: DONE on rise 168
     timing = Timing()
-    assert timing.cycle(timing.probe) == 168
-    assert timing.rise(168) < timing.probe < timing.stop < timing.rise(169)
+    assert timing.cycle(timing.probe) == 168 and timing.done == timing.rise(168)
+    assert timing.rise(168) < timing.probe < timing.clock_stop < timing.rise(169)
+    assert timing.stop == pytest.approx(timing.done + 55e-6)
     assert Timing(count=256).cycle(Timing(count=256).probe) == 2 + 32 + 6 + 512
     assert Timing(wake=0).cycle(Timing(wake=0).probe) == 136
 
@@ -155,3 +157,48 @@ def test_deck_runs_one_thread():
     text = deck(Timing(), 0.7, "header", "netlist", "/tmp/et_seq.vvp")
     control = text.split(".control")[1]
     assert "set num_threads=1" in control.split("\nrun\n")[0]
+
+
+def test_clock_stops_low_after_the_fall_that_follows_done():
+    timing = Timing()
+    points = timing.clock(1.8)
+    times = [time for time, _ in points]
+    assert times == sorted(times)
+    assert points[-1] == pytest.approx((timing.done + 0.5e-6 + 1e-9, 0))
+    rises = [time for (time, level), (_, before) in zip(points[1:], points[:-1]) if level == 1.8 and before == 0]
+    assert len(rises) == 169 and rises[2] == pytest.approx(timing.rise(2) + 1e-9)
+
+
+def test_mean_of_a_step_and_a_window_without_points():
+    time = np.linspace(0, 10e-6, 1001)
+    values = np.column_stack([np.where(time < 5e-6, 1.0, 3.0), np.full_like(time, -2.0)])
+    assert mean(time, values, 0, 10e-6) == pytest.approx([2.0, -2.0], rel=2e-3)
+    assert mean(time, values, 6e-6, 9e-6) == pytest.approx([3.0, -2.0])
+    with pytest.raises(RuntimeError, match="no waveform"):
+        mean(time, values, 20e-6, 30e-6)
+
+
+def test_pin_sum_counts_only_delivering_pins():
+    assert pin_sum(np.array([1e-6, 2e-6, 0.4e-6, -0.4e-6])) == pytest.approx(3.4e-6)
+    assert pin_sum(np.array([-0.4e-6, 0.0, 1e-6, 0.5e-6])) == pytest.approx(1.5e-6)
+
+
+def test_energy_of_a_known_current_profile():
+    # 100 uA from VDDA while awake, 2 uA from REFP while asleep; awake from START to DONE
+    timing = Timing()
+    time = np.linspace(0, timing.stop, 400001)
+    awake = (time >= timing.rise(timing.start_cycle)) & (time <= timing.done)
+    currents = np.zeros((time.size, 4))
+    currents[:, 0] = np.where(awake, 100e-6, 0.0)
+    currents[:, 2] = np.where(awake, 0.0, 2e-6)
+    levels = np.array([1.8, 1.8, 1.35, 0.45])
+    first, last = timing.rise(2 + 32 + 3), timing.rise(2 + 32 + 3 + 64 + 3 + 64)
+    spent = energy(time, currents, levels, timing, first, last)
+    awake_time = timing.done - timing.rise(timing.start_cycle)
+    assert spent.wake_nj == pytest.approx(1.8 * 100e-6 * 35e-6 * 1e9, rel=1e-3)
+    assert spent.run_nj == pytest.approx(1.8 * 100e-6 * awake_time * 1e9, rel=1e-3)
+    # OSR 256 adds 2 x 192 cycles at the halves' current
+    assert spent.osr256_nj == pytest.approx(1.8 * 100e-6 * (awake_time + 384e-6) * 1e9, rel=1e-3)
+    assert spent.sleep_ua == pytest.approx(2.0, rel=1e-6)
+    duration = awake_time + 384e-6
+    assert spent.mean_1hz_ua == pytest.approx(100 * duration + 2 * (1 - duration), rel=1e-3)
