@@ -30,7 +30,7 @@ LEVELS = np.random.default_rng(3).choice([-1, 1], size=180)
 def point(folder, vin_fs=0.7, corner="tt", end=None):
     """A conv point folder whose conv.dat carries the decisions LEVELS: D of cycle n is held from
     the CLK fall of cycle n to the next one, so the rise of cycle n + 1 reads it."""
-    end = end or TIMING.stop
+    end = end or TIMING.clock_stop
     time = np.arange(0, end, 5e-9)
     rst = np.full_like(time, HIGH)
     for fall in FALLS:
@@ -39,7 +39,7 @@ def point(folder, vin_fs=0.7, corner="tt", end=None):
     cycle = np.floor((time - TIMING.first_rise - 0.5 * TIMING.period) / TIMING.period).astype(int)
     d = np.where(LEVELS[np.clip(cycle, 0, None)] > 0, HIGH, 0.0)
     zero = np.zeros_like(time)
-    data = np.column_stack([time, d, rst, chop, zero - 300e-6, zero + 0.9, zero + 0.9])
+    data = np.column_stack([time, d, rst, chop, zero - 300e-6, zero + 0.9, zero + 0.9, zero, zero, zero])
     (folder / "conv").mkdir(parents=True)
     np.savetxt(folder / "conv" / "conv.dat", data, fmt="%.9e", header=" ".join(recorder.COLUMNS), comments="")
     (folder / "conv" / "conv.sp").write_text(f"* chopped conversion with et_seq in the loop, vin = {vin_fs} FS\n")

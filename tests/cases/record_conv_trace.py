@@ -21,7 +21,7 @@ TRACE = HERE / "conv_tt_p07_osr64.txt"
 CORNER = "tt"
 VIN_FS = 0.7
 VDDD = 1.8
-COLUMNS = ["time", "v(d)", "v(rst)", "v(chop)", "i(vdda)", "v(xadc.v2p)", "v(xadc.v2n)"]
+COLUMNS = ["time", "v(d)", "v(rst)", "v(chop)", "i(vdda)", "v(xadc.v2p)", "v(xadc.v2n)", "i(vddd)", "i(vrefp)", "i(vrefn)"]
 HEADER = """\
 # recorded by tests/cases/record_conv_trace.py from a transistor conv run at tt, +0.7 FS, OSR 64,
 # made at commit {commit} by
