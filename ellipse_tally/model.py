@@ -457,7 +457,24 @@ def plateaus(count, k=Coefficients(), errors=Errors(), chop=0, code=16, threshol
     Under a fixed run of decisions y[n] rises with the input, so the decisions of two inputs that
     agree up to step n - 1 agree at step n over all inputs between them unless y crosses a
     threshold there: each piece is cut where it does, and nothing between cuts is ever missed.
+    The search runs in C (kernel.py), step for step as plateaus_numpy() takes it.
     """
+    from . import kernel
+
+    loop = Loop(k, errors, chop, code, threshold)
+    scale = 2 * errors.reference_impedance * errors.clock * errors.sampling_capacitor * k.vref / 2
+    try:
+        found = kernel.plateaus(loop, count, span * FULL_SCALE, exact_width, refinements,
+                                float(reference_drop(errors.gain_input, k, errors)), scale, thresholds(threshold))
+    except ValueError as error:
+        raise ParameterError(f"y falls with the input at step {error}: the pieces cannot be cut") from None
+    edges, codes, swing1, swing2, exact, interpolated, fallbacks = found
+    return Plateaus(edges, codes, float(swing1), float(swing2), exact, interpolated, fallbacks)
+
+
+def plateaus_numpy(count, k=Coefficients(), errors=Errors(), chop=0, code=16, threshold=None, span=0.9,
+                   exact_width=1e-4, refinements=4):
+    """plateaus() in numpy: the reference that the C search is held to."""
     loop = Loop(k, errors, chop, code, threshold)
     limit = span * FULL_SCALE
     a, b = np.array([-limit]), np.array([limit])
