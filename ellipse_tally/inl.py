@@ -1,15 +1,16 @@
-"""INL of a chopped OSR-256 result over 90% of full scale, from the model with the corner's own terms.
+"""INL of a chopped result over 90% of full scale at OSR 256 and at OSR 512, from the model with the
+corner's own terms.
 
 Int1's op-amp over its output swing, Int2's with its offset, the comparator's offset and Int1's
 gain and offset come from the corner's transistor benches. The testbench's references have no
 decoupling and settle within each phase 2, so their switching current leaves no drop. The chopped
-result is a staircase of about a million steps over the span, and the model gives it step by step
-(model.plateaus), so the largest deviation is read at every edge: on the ideal loop an input grid
-of 1801 points reads 0.13 LSB low and one of 115201 points still 0.04 LSB low. Beside the figure
-on the end-point line (the definition in the model) the bench
-prints the same staircase against its least-squares line, the analog result (Int2's residue added
-back, the circuit's own bend) against its end-point line, and the ideal loop's staircase, which is
-the part that quantisation takes.
+result is a staircase of about a million steps over the span at OSR 256 and nine million at OSR
+512, and the model gives it step by step (model.plateaus), so the largest deviation is read at
+every edge: on the ideal loop an input grid of 1801 points reads 0.13 LSB low and one of 115201
+points still 0.04 LSB low. Beside the figures on the end-point line (the definition in the model)
+the bench prints the OSR-256 staircase against its least-squares line, the analog result (Int2's
+residue added back, the circuit's own bend) against its end-point line, and the ideal loop's
+staircase, which is the part that quantisation takes.
 """
 
 import sys
@@ -20,6 +21,7 @@ import numpy as np
 from . import linearity, model, parameters
 
 COUNT = 256
+LONG_COUNT = 512
 SPAN = 0.9
 ANALOG_POINTS = 1801
 CSV_BINS = 1801
@@ -27,9 +29,9 @@ CSV_BINS = 1801
 CHECK_WORST, CHECK_DRAWN, CHECK_SEED = 200, 2000, 1
 
 
-def staircase(coefficients, errors, count=COUNT, threshold=None):
+def staircase(coefficients, errors, count=COUNT, threshold=None, span=SPAN):
     """The chopped result as a linearity.Staircase, with the words S of its steps."""
-    edges, words, _ = model.chopped_staircase(count, coefficients, errors, threshold=threshold, span=SPAN)
+    edges, words, _ = model.chopped_staircase(count, coefficients, errors, threshold=threshold, span=span)
     return linearity.Staircase(edges, model.result_of_word(words, count, coefficients)), words
 
 
@@ -78,12 +80,15 @@ def main():
     checked = check_steps(stairs, words, coefficients, errors)
     ideal, _ = staircase(coefficients, model.Errors())
     analog = analog_transfer(coefficients, errors)
+    long_stairs, long_words = staircase(coefficients, errors, LONG_COUNT)
+    long_checked = check_steps(long_stairs, long_words, coefficients, errors, LONG_COUNT)
     used = time.process_time() - start
 
     end = stairs.deviation(stairs.end_line())
     fit = stairs.deviation(stairs.fit_line())
     bend = analog.deviation(analog.end_line())
     quantisation = ideal.deviation(ideal.end_line())
+    long_end = long_stairs.deviation(long_stairs.end_line())
     write_envelope(run.folder / "inl.csv", stairs, ideal)
     parameters.save_errors(run.folder / "errors.json", errors)
 
@@ -102,6 +107,11 @@ def main():
     print(f"quantisation_lsb15 = {quantisation.worst / model.LSB15:.4f}")
     print(f"lsb14 = {end.worst / model.LSB14:.4f}")
     print(f"lsb15 = {end.worst / model.LSB15:.4f}")
+    print(f"steps_osr512 = {long_words.size}")
+    print(f"steps_checked_osr512 = {long_checked}")
+    print(f"worst_input_fs_osr512 = {long_end.at / model.FULL_SCALE:.6f}")
+    print(f"lsb14_osr512 = {long_end.worst / model.LSB14:.4f}")
+    print(f"lsb15_osr512 = {long_end.worst / model.LSB15:.4f}")
     return 0
 
 

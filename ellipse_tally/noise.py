@@ -1,4 +1,4 @@
-"""Input-referred noise of a chopped OSR-256 result: an estimate from .noise and kT/C.
+"""Input-referred noise of a chopped result at OSR 256 and at OSR 512: an estimate from .noise and kT/C.
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the op-amps'
 densities come from .noise in phase 2 and the model carries them, with the sampling capacitors'
@@ -11,6 +11,7 @@ import sys
 from . import blocks, model, parameters
 
 COUNT = 256
+LONG_COUNT = 512
 KELVIN = 273.15
 
 
@@ -42,7 +43,9 @@ def main():
     })
     figures, constants = found["op-amp noise"], found["MIM"]
     sampling, int2_capacitor = parameters.int1_sampling(constants), parameters.int2_sampling(constants)
-    estimate = model.noise(sources(figures, sampling, int2_capacitor, run.temperature), COUNT, coefficients)
+    found_sources = sources(figures, sampling, int2_capacitor, run.temperature)
+    estimate = model.noise(found_sources, COUNT, coefficients)
+    long_estimate = model.noise(found_sources, LONG_COUNT, coefficients)
 
     for opamp in ("int1", "int2"):
         for name in ("white_nv", "flicker_corner_hz", "f_unity_hz", "beta", "gain_db"):
@@ -54,6 +57,10 @@ def main():
         if name != "total":
             print(f"{name}_uvrms = {value * 1e6:.4f}")
     print(f"uvrms = {estimate['total'] * 1e6:.4f}")
+    for name, value in long_estimate.items():
+        if name != "total":
+            print(f"{name}_uvrms_osr512 = {value * 1e6:.4f}")
+    print(f"uvrms_osr512 = {long_estimate['total'] * 1e6:.4f}")
     return 0
 
 

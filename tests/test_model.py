@@ -120,6 +120,32 @@ def test_ktc_noise_of_a_chopped_result():
     assert 6e-6 < expected < 7e-6
 
 
+def test_ktc_noise_at_osr_512():
+    sources = model.NoiseSources(temperature=300, sampling_capacitor=1e-12, int1_white=0, int1_flicker=0,
+                                 int1_unity=1e7, int1_beta=0.6)
+    # the white gain of a chopped pair is (2N - 1) / (3 N (N - 1)), 1.3034e-3 at N = 512
+    assert chopped_white_gain(512) == pytest.approx(1023 / (3 * 512 * 511), rel=1e-12)
+    long = model.noise(sources, 512, K)["ktc"]
+    assert long == pytest.approx(math.sqrt(4 * model.BOLTZMANN * 300 / 1e-12 * 1023 / (3 * 512 * 511)), rel=1e-9)
+    assert 4.6e-6 < long < 4.7e-6
+    assert long / model.noise(sources, 256, K)["ktc"] == pytest.approx(math.sqrt(1023 * 255 / (511 * 2 * 511)), rel=1e-9)
+
+
+def test_int2_noise_at_osr_512_is_weighted_flat():
+    sources = model.NoiseSources(temperature=300, sampling_capacitor=1e-12, int1_white=0, int1_flicker=0,
+                                 int1_unity=1e7, int1_beta=0.6, int2_capacitor=150e-15)
+    # each half adds N samples of kT/Cs2 at 1 / (2 c1 N (N - 1) / 2) each
+    gain = 2 * 512 / (2 * K.c1 * 512 * 511 / 2) ** 2
+    expected = math.sqrt(4 * model.BOLTZMANN * 300 / 150e-15 * gain)
+    assert model.noise(sources, 512, K)["int2"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_result_of_a_word_at_osr_512():
+    assert model.result_of_word(512 * 511, 512, K) == pytest.approx(0.9, rel=1e-12)
+    assert model.result_of_word(-512 * 511, 512, K) == pytest.approx(-0.9, rel=1e-12)
+    assert model.result_of_word(1, 512, K) == pytest.approx(0.9 / 261632, rel=1e-12)
+
+
 def test_opamp_white_noise_uses_the_closed_loop_bandwidth():
     sources = model.NoiseSources(temperature=300, sampling_capacitor=1e-12, int1_white=10e-9, int1_flicker=0,
                                  int1_unity=20e6, int1_beta=0.5, int1_parasitic=0.1)
