@@ -207,6 +207,11 @@ coefficients of the schematics:
      - 0.9999598
      - ±65280
      - 13.8 uV
+   * - 512
+     - 1.0000098
+     - 0.9999902
+     - ±261632
+     - 3.44 uV
 
 For example, the ideal modulator gives S = 2824 for +0.7 FS (0.63 V) at OSR 64, which reads
 0.999455 × 0.9 V × 2824 / 4032 = 0.6300 V.

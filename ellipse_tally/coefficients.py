@@ -16,10 +16,10 @@ def sweep(k, points=1801):
     """States and errors from -0.9 to +0.9 FS."""
     inputs = np.linspace(-0.9, 0.9, points) * FULL_SCALE
     v1 = v2 = 0.0
-    worst = {64: 0.0, 256: 0.0}
+    worst = {64: 0.0, 256: 0.0, 512: 0.0}
     worst_chopped = 0.0
     for u in inputs:
-        for count in (64, 256):
+        for count in worst:
             result = run(u, count, k)
             v1, v2 = max(v1, np.abs(result.v1).max()), max(v2, np.abs(result.v2).max())
             worst[count] = max(worst[count], abs(estimate(result.bits, k.vref) - u))
@@ -39,6 +39,7 @@ def report(name, k):
         ("ideal chopped error at +0.7 FS, OSR 64 (% FS)", "%.4f" % at_07),
         ("OSR-64 quantisation error (LSB14)", "%.2f" % (worst[64] / LSB14)),
         ("OSR-256 quantisation error (LSB14)", "%.2f, chopped %.2f" % (worst[256] / LSB14, worst_chopped / LSB14)),
+        ("OSR-512 quantisation error (LSB14)", "%.2f" % (worst[512] / LSB14)),
     ]
     print(f"{name}: c1 {k.c1:.4f}, c2 {k.c2:.4f}, b0:a1:a2 = 1:{k.a1:.4f}:{k.a2:.4f}")
     for label, value in rows:

@@ -31,7 +31,8 @@ CODE = 16
 SECOND_CODE = 0
 CODES = 1 << model.TRIM_BITS
 LEVEL = 0.7 * model.FULL_SCALE
-WORD_LIMIT = 1 << 17
+# S is a 19-bit signed word (|S| <= 512 x 511 at OSR 512), though the trim converts at OSR 256
+WORD_LIMIT = 1 << 18
 
 # the quantisation error of a chopped result drifts over millivolts, so a spread of +-1 mV leaves
 # 0.0016% rms in the fitted gain, which reaches the 0.003% budget within 2 sigma; +-2 mV halves it
@@ -55,21 +56,21 @@ def trim_inputs(spread=SPREAD, count=CONVERSIONS):
 
 
 def check_words(sums, count):
-    """Chopped sums as integers; anything that is not count 18-bit words is refused."""
+    """Chopped sums as integers; anything that is not count 19-bit words is refused."""
     sums = np.asarray(sums)
     if sums.shape != (count,):
         raise TrimError(f"expected {count} chopped sums, got shape {sums.shape}")
     if not np.all(np.isfinite(sums)) or np.any(sums != np.round(sums)):
         raise TrimError("a chopped sum is not an integer")
     if np.any(sums < -WORD_LIMIT) or np.any(sums >= WORD_LIMIT):
-        raise TrimError("a chopped sum is outside the 18-bit range")
+        raise TrimError("a chopped sum is outside the 19-bit range")
     return sums.astype(np.int64)
 
 
-def slope(inputs, sums, vref):
+def slope(inputs, sums, vref, count=OSR):
     """Gain of the decimated results between the positive and the negative inputs."""
     inputs = np.asarray(inputs, dtype=float)
-    results = vref * np.asarray(sums, dtype=float) / (OSR * (OSR - 1))
+    results = vref * np.asarray(sums, dtype=float) / (count * (count - 1))
     if np.any(inputs == 0):
         raise TrimError("an input of 0 V belongs to neither side")
     positive, negative = inputs > 0, inputs < 0
@@ -82,10 +83,11 @@ def slope(inputs, sums, vref):
 
 
 @functools.lru_cache(maxsize=8)
-def ideal_gain(k):
-    """The per-OSR gain constant: the ideal modulator's fitted gain at OSR 256."""
+def ideal_gain(k, count=OSR):
+    """The ideal modulator's fitted gain at OSR count (the trim's at OSR 256), whose reciprocal is
+    the per-OSR gain constant."""
     inputs = trim_inputs(REFERENCE_SPREAD, REFERENCE_CONVERSIONS)
-    return slope(inputs, model.chopped(inputs, OSR, k).sum, k.vref)
+    return slope(inputs, model.chopped(inputs, count, k).sum, k.vref, count)
 
 
 @dataclass(frozen=True)
@@ -188,7 +190,7 @@ def read_conversions(path):
         if not math.isfinite(vin):
             raise TrimError(f"{path}:{number}: the input is not finite")
         if not -WORD_LIMIT <= word < WORD_LIMIT:
-            raise TrimError(f"{path}:{number}: S = {word} is outside the 18-bit range")
+            raise TrimError(f"{path}:{number}: S = {word} is outside the 19-bit range")
         rows.append((code, vin, word))
     if not rows:
         raise TrimError(f"{path} holds no conversions")

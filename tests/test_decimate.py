@@ -36,6 +36,24 @@ def test_ideal_modulator_streams_give_their_inputs():
     assert estimate(bits("ideal_m0450_osr64"), VREF) == pytest.approx(-0.45, abs=1e-12)
 
 
+def test_osr_512_full_scale_and_weights():
+    # N (N - 1) / 2 = 130816; a sum over N (N - 1) or a reversed weight order misses by 2 or in sign
+    assert coi2(bits("ones_512")) == 130816
+    assert estimate(bits("ones_512"), VREF) == pytest.approx(0.9, abs=1e-12)
+    assert estimate(-bits("ones_512"), VREF) == pytest.approx(-0.9, abs=1e-12)
+    assert coi2(bits("alternating_512")) == 256
+    assert estimate(bits("alternating_512"), VREF) == pytest.approx(0.9 * 256 / 130816, abs=1e-15)
+
+
+def test_ideal_modulator_stream_at_osr_512():
+    stream = bits("ideal_m0630_osr512")
+    assert stream.size == 512
+    assert coi2(stream) == -91572
+    # the quantisation error of one half at OSR 512 is a few uV
+    assert estimate(stream, VREF) == pytest.approx(-0.63, abs=10e-6)
+    assert chopped(stream, -stream, VREF) == pytest.approx(0.9 * -91572 / 130816, abs=1e-15)
+
+
 def test_chopped_result_takes_the_swapped_half_away():
     plain, swapped = bits("ideal_p0300_osr256"), -bits("ideal_p0300_osr256")
     assert chopped(plain, swapped, VREF) == pytest.approx(0.3, abs=1e-12)
@@ -48,11 +66,14 @@ def test_chopped_result_takes_the_swapped_half_away():
 def test_halves_of_unequal_length_fail():
     with pytest.raises(BitstreamError):
         chopped(bits("ones_64"), bits("ideal_p0300_osr256"), VREF)
-
-
-def test_garbled_stream_fails():
     with pytest.raises(BitstreamError):
-        bits("garbled_64")
+        chopped(bits("ones_512"), bits("ones_512")[:-1], VREF)
+
+
+@pytest.mark.parametrize("name", ["garbled_64", "garbled_512"])
+def test_garbled_stream_fails(name):
+    with pytest.raises(BitstreamError):
+        bits(name)
 
 
 def test_missing_stream_fails():

@@ -108,11 +108,27 @@ def test_swapped_or_doubled_words_do_not_trim():
     assert doubled.gain == pytest.approx(2, rel=1e-3) and not doubled.in_span
 
 
+def test_gain_constant_of_each_osr():
+    # the output-coding table of the datasheet; a slope taken with OSR 256's full scale at OSR 512
+    # would read four times too large
+    assert trim.ideal_gain(K) == pytest.approx(trim.ideal_gain(K, 256), rel=1e-15)
+    assert trim.ideal_gain(K, 64) == pytest.approx(1.000546, abs=1e-6)
+    assert trim.ideal_gain(K, 256) == pytest.approx(1.0000402, abs=1e-7)
+    assert trim.ideal_gain(K, 512) == pytest.approx(1.0000098, abs=1e-7)
+
+
+def test_words_of_osr_512_are_read(tmp_path):
+    path = tmp_path / "die.txt"
+    path.write_text("16 0.899 261632\n16 -0.899 -261632\n")
+    assert list(trim.read_conversions(path)[2]) == [261632, -261632]
+    assert list(trim.check_words([261632, -261632, (1 << 18) - 1, -(1 << 18)], 4)) == [261632, -261632, 262143, -262144]
+
+
 def test_bad_words_fail():
     _, convert = part(16)
     inputs = trim.trim_inputs()
     good = convert(inputs, 16)
-    for words in (good[:-1], good + 0.5, np.where(np.arange(good.size) == 3, 1 << 17, good),
+    for words in (good[:-1], good + 0.5, np.where(np.arange(good.size) == 3, 1 << 18, good),
                   np.where(np.arange(good.size) == 3, np.nan, good)):
         with pytest.raises(trim.TrimError):
             trim.trim(lambda inputs, code, words=words: words if code == 16 else convert(inputs, code), K)
@@ -164,8 +180,8 @@ def test_missing_file_fails(tmp_path, capsys):
     ("sixteen 0.63 41000", "is not a code"),
     ("40 0.63 41000", "outside 0 to 31"),
     ("16 nan 41000", "not finite"),
-    ("16 0.63 131072", "18-bit"),
-    ("16 0.63 -131073", "18-bit"),
+    ("16 0.63 262144", "19-bit"),
+    ("16 0.63 -262145", "19-bit"),
 ])
 def test_garbled_line_fails(tmp_path, line, message):
     path = tmp_path / "die.txt"

@@ -19,4 +19,8 @@ if __name__ == "__main__":
     write("alternating_64.txt", [1, -1] * 32, "+1 first, then alternating: D = +32")
     write("ideal_p0300_osr256.txt", run(0.3, 256, Coefficients()).bits, "ideal modulator, u = +0.3 V, c1 0.5, c2 0.15, a1 1.5, a2 8/3")
     write("ideal_m0450_osr64.txt", run(-0.45, 64, Coefficients()).bits, "ideal modulator, u = -0.45 V, c1 0.5, c2 0.15, a1 1.5, a2 8/3")
+    write("ones_512.txt", [1] * 512, "all +1: D = 130816, u_hat = +Vr")
+    write("alternating_512.txt", [1, -1] * 256, "+1 first, then alternating: D = +256")
+    write("ideal_m0630_osr512.txt", run(-0.63, 512, Coefficients()).bits, "ideal modulator, u = -0.63 V, c1 0.5, c2 0.15, a1 1.5, a2 8/3")
+    (HERE / "garbled_512.txt").write_text(HEADER + "# a stray +2 at line 300\n" + "+1\n" * 297 + "+2\n" + "-1\n" * 214)
     (HERE / "garbled_64.txt").write_text(HEADER + "# a stray 0 at line 12\n" + "+1\n" * 9 + "0\n" + "-1\n" * 54)
