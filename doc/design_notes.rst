@@ -685,6 +685,20 @@ INL read at every step edge
    --corner tt``, 2026-12-23). Against the true line the ideal loop reads 1.1415 LSB14. Int1's
    state reaches 0.674 V and Int2's 0.337 V at the step edges, against 0.667 and 0.337 V on a grid.
 
+INL at OSR 512 and the staircase search in C
+   At OSR 512 the chopped result has 9.38 million steps over the span, and the numpy search took
+   222 s of CPU time at tt on the inl run's circuit terms, against 20 s at OSR 256. The search now
+   runs in C (ellipse_tally/plateaus.c, built by gcc on first use, without fused multiply-add),
+   step for step as the numpy search takes it, numpy's interpolation included, so that both give
+   the same pieces to the bit (tests/test_kernel.py holds them equal at OSR 16, 40 and 512). The
+   settling look-ups run on the segment of the op-amp table that the knots' spacing points to, and
+   a state that leaves it is integrated again one exact look-up at a time. At tt the OSR-256
+   search takes 2.5 to 3.5 s and the OSR-512 one 41 to 51 s, by the machine's load. The inl bench
+   prints 0.6151 LSB15 (0.3076 LSB14) at OSR 512, worst at +0.89845 FS, with every OSR-256 figure
+   as before (``signoff sim signoff/ellipse_tally.toml inl --corner tt --samples 0``,
+   2026-12-24). Its run took 158 s of user time against 93 s before, 69 s of it model time under
+   a load of four other processes (48 s alone).
+
 Fifteen bits: loop gains (first attempt)
    The ideal loop at OSR 256 was run over (k1, k2) = (a1 c1, a2 c1 c2) from 0.30 to 2.00 in steps
    of 0.05 and from 0.05 to 1.00 in steps of 0.025, c1 and c2 kept. A pair counted only while

@@ -78,6 +78,8 @@ run times). CI runs every row again on each landing.
 | noise | at most 40 uVrms | 10.2 uVrms (ff_hot), an estimate | model |
 | inl14 | at most 2 LSB | 1.34 LSB (tt); 1.16 at least | model |
 | inl15_stretch | at most 1 LSB | 2.69 LSB (tt), missed | model |
+| inl15_osr512 (project row) | at most 1 LSB | 0.615 LSB (tt; the other corners not run yet) | model |
+| noise_osr512 (project row, printed) | at most 40 uVrms | 7.25 uVrms (tt; the other corners not run yet), an estimate | model |
 | bias_dead_start (project row) | at most 20 us | 6.7 us (tt) | schematic |
 | ota_start (project row) | at most 20 us | 0.80 us (ss_cold) | extracted Int1 |
 | comp_errors (project row) | 0 | 0 at every corner | extracted Int1 |
