@@ -31,6 +31,7 @@ CODE = 16
 SECOND_CODE = 0
 CODES = 1 << model.TRIM_BITS
 LEVEL = 0.7 * model.FULL_SCALE
+# S is a 19-bit signed word (|S| <= 512 x 511 at OSR 512), though the trim converts at OSR 256
 WORD_LIMIT = 1 << 18
 
 # the quantisation error of a chopped result drifts over millivolts, so a spread of +-1 mV leaves
@@ -66,10 +67,10 @@ def check_words(sums, count):
     return sums.astype(np.int64)
 
 
-def slope(inputs, sums, vref):
+def slope(inputs, sums, vref, count=OSR):
     """Gain of the decimated results between the positive and the negative inputs."""
     inputs = np.asarray(inputs, dtype=float)
-    results = vref * np.asarray(sums, dtype=float) / (OSR * (OSR - 1))
+    results = vref * np.asarray(sums, dtype=float) / (count * (count - 1))
     if np.any(inputs == 0):
         raise TrimError("an input of 0 V belongs to neither side")
     positive, negative = inputs > 0, inputs < 0
@@ -82,10 +83,11 @@ def slope(inputs, sums, vref):
 
 
 @functools.lru_cache(maxsize=8)
-def ideal_gain(k):
-    """The per-OSR gain constant: the ideal modulator's fitted gain at OSR 256."""
+def ideal_gain(k, count=OSR):
+    """The ideal modulator's fitted gain at OSR count (the trim's at OSR 256), whose reciprocal is
+    the per-OSR gain constant."""
     inputs = trim_inputs(REFERENCE_SPREAD, REFERENCE_CONVERSIONS)
-    return slope(inputs, model.chopped(inputs, OSR, k).sum, k.vref)
+    return slope(inputs, model.chopped(inputs, count, k).sum, k.vref, count)
 
 
 @dataclass(frozen=True)
