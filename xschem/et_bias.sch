@@ -163,7 +163,7 @@ T {inverter} 5460 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5850 750 0 0 {name=MN13 L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5870 720 2 0 {name=l104 lab=pg}
 C {lab_pin.sym} 5830 750 0 0 {name=l105 lab=su}
-C {lab_pin.sym} 5870 780 2 0 {name=l106 lab=VSS}
+C {lab_pin.sym} 5870 780 2 0 {name=l106 lab=leg}
 C {lab_pin.sym} 5870 750 2 0 {name=l107 lab=VSS}
 T {pulls the PMOS gates down} 5910 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 450 1000 0 0 {name=R1 L=17.3 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -179,3 +179,53 @@ C {iopin.sym} -400 0 0 0 {name=p1 lab=VDDA sim_pinnumber=1}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=VSS sim_pinnumber=2}
 C {opin.sym} -400 80 0 0 {name=p3 lab=IB1 sim_pinnumber=3}
 C {opin.sym} -400 120 0 0 {name=p4 lab=IB2 sim_pinnumber=4}
+C {sky130_fd_pr/pfet_01v8.sym} 6300 0 0 0 {name=MP9 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6320 -30 2 0 {name=l113 lab=VDDA}
+C {lab_pin.sym} 6280 0 0 0 {name=l114 lab=PDB}
+C {lab_pin.sym} 6320 30 2 0 {name=l115 lab=pg}
+C {lab_pin.sym} 6320 0 2 0 {name=l116 lab=VDDA}
+T {pg to VDDA in PD, small and L=0.5 for low leakage} 6360 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6750 0 0 0 {name=MP10 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6770 -30 2 0 {name=l117 lab=VDDA}
+C {lab_pin.sym} 6730 0 0 0 {name=l118 lab=PDB}
+C {lab_pin.sym} 6770 30 2 0 {name=l119 lab=vcp}
+C {lab_pin.sym} 6770 0 2 0 {name=l120 lab=VDDA}
+T {vcp to VDDA in PD, sized as MP9} 6810 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6300 750 0 0 {name=MN15 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6320 720 2 0 {name=l121 lab=ng}
+C {lab_pin.sym} 6280 750 0 0 {name=l122 lab=PD}
+C {lab_pin.sym} 6320 780 2 0 {name=l123 lab=VSS}
+C {lab_pin.sym} 6320 750 2 0 {name=l124 lab=VSS}
+T {ng to VSS in PD, sized as MP9} 6360 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6750 750 0 0 {name=MN16 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 6770 720 2 0 {name=l125 lab=vcn}
+C {lab_pin.sym} 6730 750 0 0 {name=l126 lab=PD}
+C {lab_pin.sym} 6770 780 2 0 {name=l127 lab=VSS}
+C {lab_pin.sym} 6770 750 2 0 {name=l128 lab=VSS}
+T {vcn to VSS in PD, sized as MP9, so IB1 = IB2 = 0} 6810 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7200 750 0 0 {name=MN17 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7220 720 2 0 {name=l129 lab=sd}
+C {lab_pin.sym} 7180 750 0 0 {name=l130 lab=PD}
+C {lab_pin.sym} 7220 780 2 0 {name=l131 lab=VSS}
+C {lab_pin.sym} 7220 750 2 0 {name=l132 lab=VSS}
+T {re-arms the leg in PD, clears 53 fF in ns} 7260 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5850 1000 0 0 {name=MN18 L=0.15 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5870 970 2 0 {name=l133 lab=leg}
+C {lab_pin.sym} 5830 1000 0 0 {name=l134 lab=PDB}
+C {lab_pin.sym} 5870 1030 2 0 {name=l135 lab=VSS}
+C {lab_pin.sym} 5870 1000 2 0 {name=l136 lab=VSS}
+T {opens the leg in PD, 16 times MN13's W/L} 5910 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7650 0 0 0 {name=MP11 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 7670 -30 2 0 {name=l137 lab=VDDA}
+C {lab_pin.sym} 7630 0 0 0 {name=l138 lab=PDB}
+C {lab_pin.sym} 7670 30 2 0 {name=l139 lab=IB1}
+C {lab_pin.sym} 7670 0 2 0 {name=l140 lab=VDDA}
+T {IB1 to VDDA in PD, so that Int1's mirrors do not run on the charge of their gates; sized as MP9} 7710 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8100 0 0 0 {name=MP12 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 8120 -30 2 0 {name=l141 lab=VDDA}
+C {lab_pin.sym} 8080 0 0 0 {name=l142 lab=PDB}
+C {lab_pin.sym} 8120 30 2 0 {name=l143 lab=IB2}
+C {lab_pin.sym} 8120 0 2 0 {name=l144 lab=VDDA}
+T {IB2 to VDDA in PD, as MP11} 8160 -10 0 0 0.2 0.2 {}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=PD sim_pinnumber=5}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=PDB sim_pinnumber=6}

@@ -10,33 +10,38 @@ C {ipin.sym} -400 60 0 0 {name=p3 lab=CLK sim_pinnumber=3}
 C {ipin.sym} -400 90 0 0 {name=p4 lab=D sim_pinnumber=4}
 C {ipin.sym} -400 120 0 0 {name=p5 lab=DB sim_pinnumber=5}
 C {ipin.sym} -400 150 0 0 {name=p6 lab=RST sim_pinnumber=6}
-C {opin.sym} -400 180 0 0 {name=p7 lab=P1 sim_pinnumber=7}
-C {opin.sym} -400 210 0 0 {name=p8 lab=P1B sim_pinnumber=8}
-C {opin.sym} -400 240 0 0 {name=p9 lab=P1D sim_pinnumber=9}
-C {opin.sym} -400 270 0 0 {name=p10 lab=P1DB sim_pinnumber=10}
-C {opin.sym} -400 300 0 0 {name=p11 lab=P2 sim_pinnumber=11}
-C {opin.sym} -400 330 0 0 {name=p12 lab=P2B sim_pinnumber=12}
-C {opin.sym} -400 360 0 0 {name=p13 lab=P2D sim_pinnumber=13}
-C {opin.sym} -400 390 0 0 {name=p14 lab=P2DB sim_pinnumber=14}
-C {opin.sym} -400 420 0 0 {name=p15 lab=P2DP sim_pinnumber=15}
-C {opin.sym} -400 450 0 0 {name=p16 lab=P2DPB sim_pinnumber=16}
-C {opin.sym} -400 480 0 0 {name=p17 lab=P2DN sim_pinnumber=17}
-C {opin.sym} -400 510 0 0 {name=p18 lab=P2DNB sim_pinnumber=18}
-C {opin.sym} -400 540 0 0 {name=p19 lab=LATCH sim_pinnumber=19}
-C {opin.sym} -400 570 0 0 {name=p20 lab=RSTI sim_pinnumber=20}
-C {opin.sym} -400 600 0 0 {name=p21 lab=RSTIB sim_pinnumber=21}
+C {ipin.sym} -400 180 0 0 {name=p7 lab=PD sim_pinnumber=7}
+C {opin.sym} -400 210 0 0 {name=p8 lab=P1 sim_pinnumber=8}
+C {opin.sym} -400 240 0 0 {name=p9 lab=P1B sim_pinnumber=9}
+C {opin.sym} -400 270 0 0 {name=p10 lab=P1D sim_pinnumber=10}
+C {opin.sym} -400 300 0 0 {name=p11 lab=P1DB sim_pinnumber=11}
+C {opin.sym} -400 330 0 0 {name=p12 lab=P2 sim_pinnumber=12}
+C {opin.sym} -400 360 0 0 {name=p13 lab=P2B sim_pinnumber=13}
+C {opin.sym} -400 390 0 0 {name=p14 lab=P2D sim_pinnumber=14}
+C {opin.sym} -400 420 0 0 {name=p15 lab=P2DB sim_pinnumber=15}
+C {opin.sym} -400 450 0 0 {name=p16 lab=P2DP sim_pinnumber=16}
+C {opin.sym} -400 480 0 0 {name=p17 lab=P2DPB sim_pinnumber=17}
+C {opin.sym} -400 510 0 0 {name=p18 lab=P2DN sim_pinnumber=18}
+C {opin.sym} -400 540 0 0 {name=p19 lab=P2DNB sim_pinnumber=19}
+C {opin.sym} -400 570 0 0 {name=p20 lab=LATCH sim_pinnumber=20}
+C {opin.sym} -400 600 0 0 {name=p21 lab=RSTI sim_pinnumber=21}
+C {opin.sym} -400 630 0 0 {name=p22 lab=RSTIB sim_pinnumber=22}
 T {non-overlapping phases: each phase starts only after the other's delayed copy has fallen and a further gap} 0 -160 0 0 0.3 0.3 {}
-C {sky130_stdcells/inv_2.sym} 0 0 0 0 {name=xclkb VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 40 0 0 0 {name=l2 sig_type=std_logic lab=CLKB}
-C {sky130_stdcells/nor2_1.sym} 260 0 0 0 {name=xn1 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 200 -20 0 0 {name=l3 sig_type=std_logic lab=CLKB}
-C {lab_pin.sym} 200 20 0 0 {name=l4 sig_type=std_logic lab=FB2}
+C {sky130_stdcells/nor2_2.sym} 0 0 0 0 {name=xclkb VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -60 -20 0 0 {name=l1 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 60 0 0 0 {name=l2 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} -60 20 0 0 {name=l81 sig_type=std_logic lab=PDI}
+T {CLK stops here in PD} 30 40 0 0 0.15 0.15 {}
+C {sky130_stdcells/nor3_1.sym} 260 0 0 0 {name=xn1 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 200 -40 0 0 {name=l3 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} 200 0 0 0 {name=l4 sig_type=std_logic lab=FB2}
+C {lab_pin.sym} 200 40 0 0 {name=l82 sig_type=std_logic lab=PDI}
 C {lab_pin.sym} 320 0 0 0 {name=l5 sig_type=std_logic lab=NA}
 T {phase 1 waits for P2D plus the gap} 290 40 0 0 0.15 0.15 {}
-C {sky130_stdcells/nor2_1.sym} 520 0 0 0 {name=xn2 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 460 -20 0 0 {name=l6 sig_type=std_logic lab=CLK}
-C {lab_pin.sym} 460 20 0 0 {name=l7 sig_type=std_logic lab=FB1}
+C {sky130_stdcells/nor3_1.sym} 520 0 0 0 {name=xn2 VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 460 -40 0 0 {name=l6 sig_type=std_logic lab=CLK}
+C {lab_pin.sym} 460 0 0 0 {name=l7 sig_type=std_logic lab=FB1}
+C {lab_pin.sym} 460 40 0 0 {name=l83 sig_type=std_logic lab=PDI}
 C {lab_pin.sym} 580 0 0 0 {name=l8 sig_type=std_logic lab=NB}
 T {phase 2 waits for P1D plus the gap} 550 40 0 0 0.15 0.15 {}
 C {sky130_stdcells/inv_1.sym} 0 300 0 0 {name=xd1a VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
@@ -144,9 +149,21 @@ C {lab_pin.sym} -60 2100 0 0 {name=l74 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} -60 2140 0 0 {name=l75 sig_type=std_logic lab=P1DB}
 C {lab_pin.sym} 60 2100 0 0 {name=l76 sig_type=std_logic lab=LATCH}
 T {comparator window: from the fall of P1 to the fall of P1D} 30 2140 0 0 0.15 0.15 {}
-C {sky130_stdcells/buf_2.sym} 260 2100 0 0 {name=xrst VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 220 2100 0 0 {name=l77 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 300 2100 0 0 {name=l78 sig_type=std_logic lab=RSTI}
-C {sky130_stdcells/inv_2.sym} 520 2100 0 0 {name=xrstb VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 480 2100 0 0 {name=l79 sig_type=std_logic lab=RST}
-C {lab_pin.sym} 560 2100 0 0 {name=l80 sig_type=std_logic lab=RSTIB}
+C {sky130_stdcells/or2_2.sym} 260 2100 0 0 {name=xrst VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 200 2080 0 0 {name=l77 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 200 2120 0 0 {name=l84 sig_type=std_logic lab=PDI}
+T {the integrators stay in reset through PD} 290 2140 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 2100 0 0 {name=l78 sig_type=std_logic lab=RSTI}
+C {sky130_stdcells/nor2_2.sym} 520 2100 0 0 {name=xrstb VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 460 2080 0 0 {name=l79 sig_type=std_logic lab=RST}
+C {lab_pin.sym} 460 2120 0 0 {name=l85 sig_type=std_logic lab=PDI}
+C {lab_pin.sym} 580 2100 0 0 {name=l80 sig_type=std_logic lab=RSTIB}
+C {sky130_stdcells/buf_2.sym} 0 2400 0 0 {name=xpd VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -40 2400 0 0 {name=l86 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 40 2400 0 0 {name=l87 sig_type=std_logic lab=PDI}
+T {to the gates above and the analog cells' clamps} 30 2440 0 0 0.15 0.15 {}
+C {sky130_stdcells/inv_2.sym} 260 2400 0 0 {name=xpdb VGND=VSS VNB=VSS VPB=VDDD VPWR=VDDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 220 2400 0 0 {name=l88 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 300 2400 0 0 {name=l89 sig_type=std_logic lab=PDIB}
+C {opin.sym} -400 660 0 0 {name=p23 lab=PDI sim_pinnumber=23}
+C {opin.sym} -400 690 0 0 {name=p24 lab=PDIB sim_pinnumber=24}

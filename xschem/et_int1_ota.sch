@@ -603,3 +603,23 @@ C {ipin.sym} -400 400 0 0 {name=p11 lab=P2 sim_pinnumber=11}
 C {ipin.sym} -400 440 0 0 {name=p12 lab=P2B sim_pinnumber=12}
 C {ipin.sym} -400 480 0 0 {name=p13 lab=RST sim_pinnumber=13}
 C {ipin.sym} -400 520 0 0 {name=p14 lab=RSTB sim_pinnumber=14}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4500 0 0 {name=MOFFP L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4470 2 0 {name=l438 lab=g2p}
+C {lab_pin.sym} -20 4500 0 0 {name=l439 lab=PD}
+C {lab_pin.sym} 20 4530 2 0 {name=l440 lab=VSS}
+C {lab_pin.sym} 20 4500 2 0 {name=l441 lab=VSS}
+T {g2p to VSS in PD, L=1 for low leakage on the gain node} 60 4490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 4500 0 0 {name=MOFFN L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 4470 2 0 {name=l442 lab=g2n}
+C {lab_pin.sym} 380 4500 0 0 {name=l443 lab=PD}
+C {lab_pin.sym} 420 4530 2 0 {name=l444 lab=VSS}
+C {lab_pin.sym} 420 4500 2 0 {name=l445 lab=VSS}
+T {g2n to VSS in PD, as MOFFP} 460 4490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 4500 0 0 {name=MOFFC L=1 W=0.84 nf=2 mult=1 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 4470 2 0 {name=l446 lab=VDDA}
+C {lab_pin.sym} 780 4500 0 0 {name=l447 lab=PDB}
+C {lab_pin.sym} 820 4530 2 0 {name=l448 lab=ctl}
+C {lab_pin.sym} 820 4500 2 0 {name=l449 lab=VDDA}
+T {ctl to VDDA in PD, L=1 for low leakage on the sampled node, two fingers about a shared drain} 860 4490 0 0 0.2 0.2 {}
+C {ipin.sym} -400 560 0 0 {name=p15 lab=PD sim_pinnumber=15}
+C {ipin.sym} -400 600 0 0 {name=p16 lab=PDB sim_pinnumber=16}

@@ -226,3 +226,10 @@ C {lab_pin.sym} 2600 1530 0 0 {name=l139 lab=CB}
 C {lab_pin.sym} 2600 1590 0 0 {name=l140 lab=CBR}
 C {lab_pin.sym} 2580 1560 0 0 {name=l141 lab=VSS}
 T {76 kOhm degeneration} 2540 1610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 440 1870 0 0 {name=M35 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 460 1840 2 0 {name=l146 lab=VBN}
+C {lab_pin.sym} 420 1870 0 0 {name=l147 lab=PD}
+C {lab_pin.sym} 460 1900 2 0 {name=l148 lab=VSS}
+C {lab_pin.sym} 460 1870 2 0 {name=l149 lab=VSS}
+T {VBN to VSS in PD, small with L=0.5 for low leakage} 500 1860 0 0 0.2 0.2 {}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=PD sim_pinnumber=9}
