@@ -16,7 +16,9 @@ xpl1 IB1 IB1 load1 vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16
 vm2 vdda load2 0
 xpl2 IB2 IB2 load2 vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 
-xbias vdda 0 IB1 IB2 et_bias
+* awake, PDB on the ramping supply as et_clkgen's inverter would give it
+vpd pd 0 0
+xbias vdda 0 IB1 IB2 pd vdda et_bias
 
 * clamps that hold the core in its zero-current state until they are released
 .model clamp sw vt=0.9 vh=0.05 ron=10 roff=1e13

@@ -29,17 +29,18 @@ rinn inn_s inn 5k
 vchop chop 0 0
 vt0 t0 0 0
 vt4 t4 0 {vddd}
+vpd pd 0 0
 
 * the macro as in et_adc, with the comparator's inputs taken from the testbench so that the
 * clock generator, the DAC gating and the phase lines carry their real loads
-xbias vdda 0 ib1 ib2 et_bias
+xbias vdda 0 ib1 ib2 pdi pdib et_bias
 xvcm refp refn vcmo vcmi vcmc 0 et_vcm
-xchop vdda 0 inp inn chop up un et_chop
+xchop vdda 0 inp inn chop pdi up un et_chop
 xint1 vdda 0 up un refp refn vcmi vcmo ib1 v1p v1n p1 p1b p1d p1db p2 p2b p2dp p2dpb p2dn p2dnb rsti rstib
-+ t0 t0 t0 t0 t4 et_int1
-xint2 vdda 0 v1p v1n vcmi vcmo ib2 v2p v2n p1 p1d p1db p2 p2d p2db rsti rstib et_int2
++ pdi pdib t0 t0 t0 t0 t4 et_int1
+xint2 vdda 0 v1p v1n vcmi vcmo ib2 v2p v2n p1 p1d p1db p2 p2d p2db rsti rstib pdi et_int2
 xadd vdda 0 up un v1p v1n v2p v2n vcmo vcmc p1d p1db p2 p2d p2db yp yn et_adder
-xclk vddd 0 clk d db rst p1 p1b p1d p1db p2 p2b p2d p2db p2dp p2dpb p2dn p2dnb latch rsti rstib et_clkgen
+xclk vddd 0 clk d db rst pd p1 p1b p1d p1db p2 p2b p2d p2db p2dp p2dpb p2dn p2dnb latch rsti rstib pdi pdib et_clkgen
 xcomp vdda 0 cp cn latch d db et_comp
 
 * wire loads of et_adc

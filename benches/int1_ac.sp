@@ -14,9 +14,12 @@ int1_ac: Int1 op-amp, open loop under the integrating phase's load
 vddat vddat 0 {vdd}
 * the bias cell on its own supply; IB2 feeds a diode as Int2's would
 vbiast vbiast 0 {vdd}
-xbiast vbiast 0 ibt ib2t et_bias
+* awake
+vpd pd 0 0
+vpdb pdb 0 {vddd}
+xbiast vbiast 0 ibt ib2t pd pdb et_bias
 xib2t ib2t ib2t vbiast vbiast sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-xt vddat 0 inpx innx outpt outnt vcmot ibt p1t p1bt p2t p2bt rstt rstbt et_int1_ota
+xt vddat 0 inpx innx outpt outnt vcmot ibt p1t p1bt p2t p2bt rstt rstbt pd pdb et_int1_ota
 
 vp1 p1s 0 dc 0 pulse(0 {vddd} 5n 2n 2n 488n 1u)
 vp1b p1bs 0 dc {vddd} pulse({vddd} 0 5n 2n 2n 488n 1u)
@@ -100,9 +103,9 @@ bdrvn drvn 0 v = {vcmi} - 0.5 * (v(dm) - v(srv))
 * the replica in phase 2, its inputs set through 1 GOhm where its outputs balance
 vddar vddar 0 {vdd}
 vbiasr vbiasr 0 {vdd}
-xbiasr vbiasr 0 ibr ib2r et_bias
+xbiasr vbiasr 0 ibr ib2r pd pdb et_bias
 xib2r ib2r ib2r vbiasr vbiasr sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
-xr vddar 0 inpr innr outpr outnr vcmor ibr p1r p1br p2r p2br rstr rstbr et_int1_ota
+xr vddar 0 inpr innr outpr outnr vcmor ibr p1r p1br p2r p2br rstr rstbr pd pdb et_int1_ota
 vcmor vcmor 0 {vcmo}
 vp1r p1rs 0 0
 vp1br p1brs 0 {vddd}

@@ -6,7 +6,10 @@ int1_ota_dc: Int1 op-amp alone on a 10 uA bench bias, open-loop DC gain and supp
 * clocked copy, first-stage outputs shorted by RST, settles the SC CMFB node
 vddat vddat 0 {vdd}
 iibt ibt 0 dc 10u
-xt vddat 0 inpt innt outpt outnt vcmot ibt p1t p1bt p2t p2bt rstt rstbt et_int1_ota
+* awake
+vpd pd 0 0
+vpdb pdb 0 {vddd}
+xt vddat 0 inpt innt outpt outnt vcmot ibt p1t p1bt p2t p2bt rstt rstbt pd pdb et_int1_ota
 vcmit cmit 0 {vcmi}
 rinpt cmit inpt 5k
 rinnt cmit innt 5k
@@ -34,7 +37,7 @@ xcmot vcmot 0 sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85 MF=1 m=1
 * static copy for AC, frozen in phase 2 with RST low
 vddas vddas 0 {vdd}
 iibs ibs 0 dc 10u
-xs vddas 0 inps inns outps outns vcmos ibs p1z p1bz p2z p2bz rstz rstbz et_int1_ota
+xs vddas 0 inps inns outps outns vcmos ibs p1z p1bz p2z p2bz rstz rstbz pd pdb et_int1_ota
 vp1z p1zs 0 0
 vp1bz p1bzs 0 {vddd}
 vp2z p2zs 0 {vddd}

@@ -6,13 +6,16 @@ int2 op-amp, open loop under the integrating-phase load
 * supply, bias cell on its own supply, and output common-mode reference
 vdda vdda 0 {vdd}
 vbias vbias 0 {vdd}
-xbias vbias 0 ib1x ib et_bias
+* awake
+vpd pd 0 0
+vpdb pdb 0 {vddd}
+xbias vbias 0 ib1x ib pd pdb et_bias
 xib1x ib1x ib1x vbias vbias sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 vcmo_src cmo_src 0 0.9 ac 1
 rcmo cmo_src vcmo 40k
 xccmo vcmo 0 sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 
-xota vdda 0 inp inn outp outn vcmo ib et_int2_ota
+xota vdda 0 inp inn outp outn vcmo ib pd et_int2_ota
 
 * differential drive, AC only
 vinp sig_p 0 0.5 ac 0.5
@@ -46,14 +49,14 @@ xcln outn 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 * second copy in the reset state for the supply current: outputs shorted, inputs at VCMI
 vdda2 vdda2 0 pwl(0 0 1u {vdd})
 vbias2 vbias2 0 pwl(0 0 1u {vdd})
-xbias2 vbias2 0 ib1y ib2 et_bias
+xbias2 vbias2 0 ib1y ib2 pd pdb et_bias
 xib1y ib1y ib1y vbias2 vbias2 sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 rin2p cmi in2p 50
 rin2n cmi in2n 50
 rsh2 out2p out2n 1
 xcl2p out2p 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
 xcl2n out2n 0 sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1
-xrst vdda2 0 in2p in2n out2p out2n vcmo ib2 et_int2_ota
+xrst vdda2 0 in2p in2n out2p out2n vcmo ib2 pd et_int2_ota
 
 .save v(inp) v(inn) v(outp) v(outn) v(vcmo) i(vdda2)
 

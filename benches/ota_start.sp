@@ -7,7 +7,9 @@ ota_start: op-amp bias branches started from their zero-current state
 .csparam vfinal={vdd}
 
 vdda vdda 0 {vdd}
-xbias vdda 0 ib1 ib2 et_bias
+vpd pd 0 0
+vpdb pdb 0 {vddd}
+xbias vdda 0 ib1 ib2 pd pdb et_bias
 
 * both op-amps with their inputs at the summing-node level, Int1 held in reset
 vcmi cmi_s 0 0.5
@@ -18,8 +20,8 @@ von on_s 0 {vddd}
 ron on_s on 50
 voff off_s 0 0
 roff off_s off 50
-xi1 vdda 0 cmi cmi o1p o1n cmo ib1 off on off on on off et_int1_ota
-xi2 vdda 0 cmi cmi o2p o2n cmo ib2 et_int2_ota
+xi1 vdda 0 cmi cmi o1p o1n cmo ib1 off on off on on off pd pdb et_int1_ota
+xi2 vdda 0 cmi cmi o2p o2n cmo ib2 pd et_int2_ota
 xl1p o1p 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
 xl1n o1n 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
 xl2p o2p 0 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1 m=1

@@ -31,6 +31,7 @@ rinn inn_s inn 5k
 vclk clk_s 0 pulse(0 {vddd} 0.499u 2n 2n 498n 1u)
 rclk clk_s clk 50
 vrst rst 0 pwl(0 {vddd} 12.501u {vddd} 12.503u 0)
+vpd pd 0 0
 vchop chop 0 0
 vt0 t0 0 0
 vt1 t1 0 0
@@ -38,7 +39,7 @@ vt2 t2 0 0
 vt3 t3 0 0
 vt4 t4 0 {vddd}
 
-xadc vdda vddd 0 inp inn refp refn clk rst chop t0 t1 t2 t3 t4 d et_adc
+xadc vdda vddd 0 inp inn refp refn clk rst pd chop t0 t1 t2 t3 t4 d et_adc
 
 * KLU solves this macro-sized matrix faster; the deck runs no .noise
 .options klu

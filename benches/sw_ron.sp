@@ -17,7 +17,7 @@ vs vs 0 0.9
 vdrop vs vsm 10m
 
 * chopper, straight path
-xchop vdda 0 p1 cm off o1 x1o et_chop
+xchop vdda 0 p1 cm off off o1 x1o et_chop
 va1 vs p1 0
 vb1 o1 vsm 0
 

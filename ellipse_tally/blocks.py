@@ -70,7 +70,9 @@ def bias(used):
     the other op-amp's input would take it."""
     spare = "ib2" if used == "ib1" else "ib1"
     return f"""vbias vbias 0 {{vdd}}
-xbias vbias 0 ib1 ib2 et_bias
+vpd pd 0 0
+vpdb pdb 0 {{vddd}}
+xbias vbias 0 ib1 ib2 pd pdb et_bias
 xdiode {spare} {spare} vbias vbias sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 """
 
@@ -93,10 +95,10 @@ def static_copy(opamp):
     if opamp == "int1":
         phases = "".join(held(name, level) for name, level in
                          (("p1", 0), ("p1b", 1), ("p2", 1), ("p2b", 0), ("rst", 0), ("rstb", 1)))
-        core = f"* phase 2 held, reset off\n{phases}{OTA} vdda 0 inp inn outp outn vcmo ib1 p1 p1b p2 p2b rst rstb et_int1_ota\n"
+        core = f"* phase 2 held, reset off\n{phases}{OTA} vdda 0 inp inn outp outn vcmo ib1 p1 p1b p2 p2b rst rstb pd pdb et_int1_ota\n"
         text = bias("ib1")
     else:
-        core = f"{OTA} vdda 0 inp inn outp outn vcmo ib2 et_int2_ota\n"
+        core = f"{OTA} vdda 0 inp inn outp outn vcmo ib2 pd et_int2_ota\n"
         text = bias("ib2")
     mim = "sky130_fd_pr__cap_mim_m3_1"
     return f"""vdda vdda 0 {{vdd}}

@@ -106,7 +106,7 @@ vstart start 0 {pwl(start)}
 vosr osr_sel 0 0
 {trim}
 
-xadc vdda vddd 0 inp inn refp refn clk rst chop trim0 trim1 trim2 trim3 trim4 d et_adc
+xadc vdda vddd 0 inp inn refp refn clk rst pd chop trim0 trim1 trim2 trim3 trim4 d et_adc
 
 {cosim.lines(program)}
 * the SC CMFB node is held at its continuous-time equivalent through the operating point and let

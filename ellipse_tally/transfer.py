@@ -158,15 +158,16 @@ vdb db_s 0 {steps(db, decide, timing.edge)}
 rdb db_s db 50
 vtrim4 trim4 0 {high}
 vtrim0 trim0 0 0
+vpd pd 0 0
 
 * blocks
-xbias vdda 0 ib1 ib2 et_bias
+xbias vdda 0 ib1 ib2 pdi pdib et_bias
 xib2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 xvcm refp refn vcmo vcmi vcmc 0 et_vcm
-xchop vdda 0 inp inn chop up un et_chop
-xclk vddd 0 clk d db rst p1 p1b p1d p1db p2 p2b p2d p2db p2dp p2dpb p2dn p2dnb latch rsti rstib et_clkgen
+xchop vdda 0 inp inn chop pdi up un et_chop
+xclk vddd 0 clk d db rst pd p1 p1b p1d p1db p2 p2b p2d p2db p2dp p2dpb p2dn p2dnb latch rsti rstib pdi pdib et_clkgen
 xint1 vdda 0 up un refp refn vcmi vcmo ib1 v1p v1n p1 p1b p1d p1db p2 p2b p2dp p2dpb p2dn p2dnb rsti rstib
-+ trim0 trim0 trim0 trim0 trim4 et_int1
++ pdi pdib trim0 trim0 trim0 trim0 trim4 et_int1
 
 * Int2's sampling capacitor with the adder's a1 branch on v1, the adder's b0 branch on u
 xl1p v1p 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1

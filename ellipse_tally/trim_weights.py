@@ -137,7 +137,9 @@ rrefn refn_s refn 50
 xvcm refp refn vcmo vcmi vcmc 0 et_vcm
 
 * bias, IB2 into a diode as Int2's input would take it
-xbias vdda 0 ib1 ib2 et_bias
+vpd pd 0 0
+vpdb pdb 0 {{vddd}}
+xbias vdda 0 ib1 ib2 pd pdb et_bias
 xib2 ib2 ib2 vdda vdda sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1
 
 * input at zero through 5 kOhm a side, its AC drive differential and off until the input run
@@ -151,7 +153,7 @@ rinn inn_s inn 5k
 {trims}
 
 xint1 vdda 0 inp inn refp refn vcmi vcmo ib1 outp outn p1 p1b p1d p1db p2 p2b p2dp p2dpb p2dn p2dnb rst rstb
-+ trim0 trim1 trim2 trim3 trim4 et_int1
++ pd pdb trim0 trim1 trim2 trim3 trim4 et_int1
 
 * Int2 and the adder as the next stage
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 W=12.1 L=12.1 MF=1 m=1
