@@ -494,9 +494,30 @@ ring MRSP VDDA
 gate MRSN 0 RST
 gate MRSP 0 RSTB
 
+# Power-down clamps: g2p and g2n to VSS either side of the ctl clamp to VDDA, whose two fingers
+# share their drain on the centre line. The VSS and VDDA lines lie between their outputs and the
+# clock tracks of the switches above.
+set y [above rs 2 [ring_height pfet 0.42]]
+mos MOFFP nfet_01v8 -4.6 $y 0.42 1 1
+mos MOFFC pfet_01v8 0 $y 0.42 1 2
+mos MOFFN nfet_01v8 4.6 $y 0.42 1 1
+level off {g2p.o/ctl.o/g2n.o VSS VDDA} {PD PDB} {MOFFP MOFFC MOFFN}
+columns MOFFP {g2p.o VSS}
+columns MOFFC {VDDA ctl.o VDDA}
+columns MOFFN {VSS g2n.o}
+ring MOFFP VSS
+ring MOFFC VDDA
+ring MOFFN VSS
+well {MOFFC}
+gate MOFFP 0 PD
+bridge MOFFC 0 1
+gate MOFFC 0 PDB
+gate MOFFC 1 PDB
+gate MOFFN 0 PD
+
 # switched-capacitor CMFB switches, one transmission gate per pair, mirrored about
 # the centre: ctl and rpb innermost, then vbref, VCMO, and the outputs outermost
-set y [above rs 4 [ring_height pfet 1]]
+set y [above off 4 [ring_height pfet 1]]
 set switches {
     SB ctl rpb P1 P1B
     SD rpb vbref P2 P2B
@@ -560,10 +581,10 @@ mim XCCN 19.5 $ymiller 35.2 0
 
 # trunks
 set bottom_edge [expr {[dict get $level(nbias) down vref1.g] - 1.2}]
-trunk VSS -25.2 {nbias sinka sinkb nq nk n2 rs sw} 1.0 $bottom_edge
-trunk VSS 25.2 {nbias sinka sinkb nq nk n2 sw} 1.0 $bottom_edge
-trunk VDDA -26.8 {mirror pk sw} 1.0 $bottom_edge
-trunk VDDA 26.8 {mirror pk rs sw} 1.0 $bottom_edge
+trunk VSS -25.2 {nbias sinka sinkb nq nk n2 rs off sw} 1.0 $bottom_edge
+trunk VSS 25.2 {nbias sinka sinkb nq nk n2 off sw} 1.0 $bottom_edge
+trunk VDDA -26.8 {mirror pk off sw} 1.0 $bottom_edge
+trunk VDDA 26.8 {mirror pk rs off sw} 1.0 $bottom_edge
 trunk vbn -21.0 {nbias sinka sinkb mirror}
 trunk IB -23.4 {mirror mirror:IB.c} 0.4 $bottom_edge
 trunk vcn 21.0 {nbias nbias:vcn.g nk mirror}
@@ -585,13 +606,13 @@ trunk ta -10.32 {pair mirror}
 trunk tb 10.32 {pair mirror}
 trunk up -14.19 {mirror pk}
 trunk un 14.19 {mirror pk}
-trunk g2p -7.16 {nk pair pk n2 rs:g2p.c}
-trunk g2n 7.16 {nk pair pk n2 rs:g2n.c}
+trunk g2p -7.16 {nk pair pk n2 rs:g2p.c off:g2p.o}
+trunk g2n 7.16 {nk pair pk n2 rs:g2n.c off:g2n.o}
 trunk OUTP -1.0 {pk n2}
 trunk OUTN 1.0 {pk n2}
 trunk OUTP -33.0 {n2 sw} 0.6 [list $bottom_edge $ymiller]
 trunk OUTN 33.0 {n2 sw} 0.6 [list $bottom_edge $ymiller]
-trunk ctl 0 {pk sw} 0.4 $ycmfb
+trunk ctl 0 {pk off:ctl.o sw} 0.4 $ycmfb
 trunk vbref -10.0 {sw:vbref.l sw}
 trunk vbref 10.0 {sw:vbref.r sw}
 trunk VCMO -18.4 {sw:VCMO.l sw}
@@ -605,13 +626,13 @@ trunk rnt 30.0 {sw} 0.4 [expr {$ysample + 2.0}]
 
 # control and bias pins to the right edge
 set right_edge 38.1
-foreach {band net} {sw P1 sw P1B sw P2 sw P2B sw VCMO rs RST rs RSTB} {
+foreach {band net} {sw P1 sw P1B sw P2 sw P2B sw VCMO rs RST rs RSTB off PD off PDB} {
     pin $band $net [expr {$right_edge - 0.14}]
 }
 
 # The clocks come in at the right edge over the OUTN trunk and the g2n trunks, so their tracks
 # run on to the left edge, where they cross the OUTP and g2p trunks alike.
-foreach {band net} {sw P1 sw P1B sw P2 sw P2B rs RST rs RSTB} {
+foreach {band net} {sw P1 sw P1B sw P2 sw P2B rs RST rs RSTB off PD off PDB} {
     pin $band $net [expr {0.14 - $right_edge}]
 }
 
@@ -658,7 +679,7 @@ foreach {sign} {-1 1} {
 foreach {name x} {VSS -25.2 VDDA -26.8 IB -23.4 INP -0.8 INN 0.8 OUTP -33.0 OUTN 33.0} {
     pin_label $name m3 $x [expr {$bottom_edge + 0.3}]
 }
-foreach {band net} {sw P1 sw P1B sw P2 sw P2B sw VCMO rs RST rs RSTB} {
+foreach {band net} {sw P1 sw P1B sw P2 sw P2B sw VCMO rs RST rs RSTB off PD off PDB} {
     pin_label $net m2 [expr {$right_edge - 0.3}] [track $band $net]
 }
 
