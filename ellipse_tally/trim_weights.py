@@ -176,8 +176,9 @@ rhold cmdc xint1.xota.ctl 1e8
 
 * every analysis solves its operating point again, and with the servos' loops the direct Newton
 * iteration from the junction start fails each time before gmin stepping solves it; going straight
-* to gmin stepping gives the same transfers to 13 digits in 30% less time
-.options noopiter
+* to gmin stepping gives the same transfers to 13 digits in 30% less time; KLU gives them to 12
+* digits in another 18% less
+.options noopiter klu
 
 .control
 set num_threads=1
