@@ -73,8 +73,10 @@ vclk clk_s 0 pulse(0 {vddd} 0.499u 2n 2n 498n 1u)
 rclk clk_s clk 50
 vrst rst 0 pwl(0 {vddd} 1.501u {vddd} 1.503u 0)
 
-* 0.1 mV must be resolved: the default reltol leaves about 0.2 mV of numerical imbalance
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15
+* 0.1 mV must be resolved: the default reltol leaves about 0.2 mV of numerical imbalance, and
+* 1e-5 about a tenth of that. Against 1e-6 it moved the margin by 12 ps at tt and 6 ps at ff_hot,
+* with the same decisions, in half the time.
+.options reltol=1e-5 vntol=1e-9 abstol=1e-15
 * KLU solves this macro-sized matrix faster; the deck runs no .noise
 .options klu
 * with a step limit of 5 ns between the edges, tt gave the decisions and margin of a 1 ns limit

@@ -40,10 +40,11 @@ bctl ctl_s 0 v = v(xadc.xint1.xota.vbref) + (v(xadc.v1p) + v(xadc.v1n)) / 2 - v(
 vctl_hold ctl_hold 0 pwl(0 1.8 10n 1.8 12n 0)
 sctl ctl_s xadc.xint1.xota.ctl ctl_hold 0 ctl_release
 
-* The wake is read to 1% of a line, which reltol 1e-3 resolves: at tt it gave 18.71 us against
-* 18.78 us at 1e-4, in 2.7 times fewer time points. KLU suits this macro-sized matrix.
+* The wake is read to 1% of a line, which reltol 1e-3 resolves: at tt it gave 19.25 and 18.40 us
+* after the short and the long sleep against 18.78 and 18.75 us at 1e-4, in 2.7 times fewer time
+* points. KLU suits this macro-sized matrix.
 .options klu reltol=1e-3
-.save v(clk) v(pd) i(vdda) i(vddd) i(vrefp) i(vrefn)
+.save v(clk) v(pd) v(vdda) i(vdda) i(vddd) i(vrefp) i(vrefn)
 + v(xadc.ib1) v(xadc.ib2) v(xadc.vcmo) v(xadc.vcmi) v(xadc.v1p) v(xadc.v1n) v(xadc.v2p) v(xadc.v2n)
 + v(xadc.xint1.xota.g2p) v(xadc.xint1.xota.g2n) v(xadc.xint1.xota.ctl) v(xadc.xint1.xota.ncm)
 + v(xadc.xint1.xota.vbn) v(xadc.xint1.xota.vcn) v(xadc.xint1.xota.vcp) v(xadc.xint1.xota.vref1)
@@ -53,7 +54,20 @@ sctl ctl_s xadc.xint1.xota.ctl ctl_hold 0 ctl_release
 .control
 set wr_singlescale
 set wr_vecnames
+
+* A bias that has not restarted by the end of the short sleep's window fails the row whatever
+* follows, so the run ends there and the row reads the window's length.
+stop when time > 44.4u
 run
+meas tran vdd_level find v(vdda) at=15.4u
+meas tran ib1_running find v(xadc.ib1) at=15.4u
+meas tran ib1_woken find v(xadc.ib1) at=44.4u
+if vdd_level - ib1_woken > 0.5 * (vdd_level - ib1_running)
+  delete all
+  resume
+else
+  echo "IB1 has not restarted after the short sleep: the run ends at 44.4 us"
+end
 rusage all
 wrdata wake.dat v(clk) v(pd) i(vdda) i(vddd) i(vrefp) i(vrefn)
 + v(xadc.ib1) v(xadc.ib2) v(xadc.vcmo) v(xadc.vcmi) v(xadc.v1p) v(xadc.v1n) v(xadc.v2p) v(xadc.v2n)

@@ -12,7 +12,9 @@ conversions with the input polarity swapped (system chopping), and their differe
 and charge injection. A 5-bit capacitor trim on Int1's DAC sets the gain in steps of about 0.05%
 after production test. The sequencer et_seq, synthesised SystemVerilog in the kit's sky130_fd_sc_hd
 cells, runs the resets, counts the decisions, swaps the chopper, decimates the bitstream with a
-second-order cascaded integrator, and returns an 18-bit signed result at an OSR of 64 or 256.
+second-order cascaded integrator, and returns a 19-bit signed result at an OSR of 64, 256 or 512.
+Between conversions et_seq puts the macro to sleep (PD), and a START wakes it through a fixed
+WAKE count before the conversion begins.
 
 Pins
 ----
@@ -59,6 +61,12 @@ et_adc, the analog macro:
      - digital input
      - CMOS, VDDD
      - High shorts Ci1, Ci2 and the adder. Driven by et_seq.
+   * - PD
+     - digital input
+     - CMOS, VDDD
+     - High puts the macro to sleep: the bias and both op-amps are off with their charge-holding
+       nodes clamped, the clock generator holds every phase low with the integrators in reset,
+       and the chopper's and sampling switches are open. Driven by et_seq.
    * - CHOP
      - digital input
      - CMOS, VDDA
@@ -90,31 +98,48 @@ et_seq, the sequencer and decimator (one clock domain, CMOS levels of the sky130
    * - POR_N
      - input
      - Power-on reset, active low. It is asserted at once and released through a two-stage
-       synchronizer.
+       synchronizer. The macro is asleep while it is low and after it rises.
    * - START
      - input
-     - Sampled on a CLK rise. High starts a chopped conversion. Ignored while BUSY is high.
-   * - OSR_SEL
+     - Sampled on a CLK rise. High starts a chopped conversion. Ignored while BUSY is high, and
+       refused while OSR_SEL is 11.
+   * - AWAKE
      - input
-     - 0 selects N = 64, 1 selects N = 256. Latched when START is taken.
+     - High keeps the macro powered between conversions. Rising while asleep starts a WAKE, after
+       which the macro stays powered while AWAKE is high. Low lets it sleep: on the next CLK rise
+       when idle, at DONE when converting, and at the end of a WAKE that AWAKE started.
+   * - OSR_SEL[1:0]
+     - input
+     - 00 selects N = 64, 01 N = 256 and 10 N = 512. 11 is refused: START is ignored and ERR
+       rises. Latched when START is taken.
    * - D
      - input
      - et_adc's D.
    * - RST
      - output
-     - To et_adc's RST. High from power-up until the first count, and between counts.
+     - To et_adc's RST. High while asleep, through the WAKE and between counts.
    * - CHOP
      - output
      - To et_adc's CHOP. Low for the first half of a conversion, high for the second.
+   * - PD
+     - output
+     - To et_adc's PD, high when asleep. High from power-on, and from the CLK rise that raises DONE
+       while AWAKE is low. Falls on the CLK rise that takes START from sleep, or that sees AWAKE
+       high while asleep.
    * - BUSY
      - output
-     - High through the power-up reset and from the CLK rise that takes START until DONE rises.
+     - High from the CLK rise that takes START until DONE rises, and through a WAKE that AWAKE
+       started.
    * - DONE
      - output
      - Rises with S on the last counted CLK rise and stays high until the next START is taken.
-   * - S[17:0]
+   * - ERR
      - output
-     - Chopped sum D(+) - D(-), two's complement. Held until the next DONE.
+     - Rises on the CLK rise that sees START with OSR_SEL = 11 while BUSY is low. Falls on the
+       CLK rise that takes the next valid START, or at power-on.
+   * - S[18:0]
+     - output
+     - Chopped sum D(+) - D(-), two's complement, \|S\| ≤ 261632. Held until the next DONE.
 
 Timing
 ------
@@ -125,57 +150,81 @@ latch drives D. In phase 2 each Cs bottom plate is connected to REFP or REFN by 
 integrates, and Int2 integrates. The decision of cycle n is read on the CLK rise of cycle n + 1,
 so the D held over from a reset is never counted.
 
-After POR_N rises, the power-up reset lasts 12 CLK cycles (two in the synchronizer and ten
-counted), with RST and BUSY high. Twelve cycles are needed because Int1's switched-capacitor
-common-mode loop corrects about 29% of its error a cycle. BUSY then falls and START can be taken.
-A chopped conversion then runs as below, counting CLK rises from the one at which START is
-sampled high (rise k).
+After POR_N rises, the synchronizer holds et_seq in reset for two CLK rises, and START can be taken
+from the third. The macro is then asleep (PD high, RST high, BUSY low). A START from sleep first
+runs a WAKE of 32 cycles with PD low and RST high, in which the bias starts through its start-up
+leg, the op-amps' lines follow, and Int1's switched-capacitor common-mode loop settles, which
+corrects about 29% of its error a cycle. The slowest corner's wake is about 21 us, so the count
+keeps more than 20% in hand. A START while awake (AWAKE high) skips the WAKE. The conversion runs
+as below, counting CLK rises from the one at which START is sampled high (rise k), with j = k + 32
+from sleep and j = k while awake.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 10 10 60
+   :widths: 18 12 8 8 54
 
    * - CLK rise
+     - PD
      - RST
      - CHOP
      - Event
    * - k
+     - falls
      - high
      - low
-     - START is taken: OSR_SEL is latched, BUSY rises and DONE falls.
-   * - k + 1
+     - START is taken: OSR_SEL is latched, BUSY rises, DONE and ERR fall, and the WAKE begins.
+   * - k + 1 to k + 31
+     - low
+     - high
+     - low
+     - WAKE: the bias, the op-amps' lines and the common modes settle.
+   * - j
+     - low
+     - high
+     - low
+     - The 3-cycle reset begins.
+   * - j + 1
+     - low
      - high
      - low
      - CHOP takes the first half's level, two cycles before RST falls.
-   * - k + 3
+   * - j + 3
+     - low
      - falls
      - low
      - This rise starts phase 1 of the first counted cycle (cycle 0).
-   * - k + 4 + n, n = 0 to N - 1
+   * - j + 4 + n, n = 0 to N - 1
+     - low
      - low
      - low
      - Decision n is read from D. At n = N - 1 RST rises again.
-   * - k + 4 + N
+   * - j + 4 + N
+     - low
      - high
      - rises
      - The chop swap, inside the 3-cycle reset between the halves.
-   * - k + 6 + N
+   * - j + 6 + N
+     - low
      - falls
      - high
      - Cycle 0 of the swapped half.
-   * - k + 7 + N + n, n = 0 to N - 1
+   * - j + 7 + N + n, n = 0 to N - 1
+     - low
      - low
      - high
-     - Decision n of the swapped half is read. At n = N - 1 RST rises, S is loaded, DONE rises and
-       BUSY falls.
-   * - k + 7 + 2N
+     - Decision n of the swapped half is read. At n = N - 1 RST rises, S is loaded, DONE rises,
+       BUSY falls, and PD rises unless AWAKE is high.
+   * - j + 7 + 2N
+     - as at DONE
      - high
      - falls
-     - CHOP returns low while RST is high.
+     - CHOP returns low while RST is high. A host that stops CLK at DONE leaves CHOP high while
+       the macro sleeps, and it falls on the rise that takes the next START.
 
-A conversion takes 2N + 6 cycles from START to DONE: 134 us at OSR 64 and 518 us at OSR 256.
-TRIM must not change during a conversion. A START that arrives while BUSY is high is ignored, and
-OSR_SEL is read only when START is taken, and must be 0 or 1 on that CLK rise.
+A conversion takes 2N + 6 cycles from START to DONE while awake and 2N + 38 from sleep: 166 us,
+550 us and 1062 us at N = 64, 256 and 512. TRIM must not change during a conversion. A START that
+arrives while BUSY is high is ignored, and OSR_SEL is read only when START is taken. An OSR_SEL
+with unknown bits at START ends each half at 256 or 512 decisions, counts that the logic can take.
 
 Output coding
 -------------

@@ -249,13 +249,88 @@ Model bin with no valid output resistance
    An nfet of W = 0.42 and L = 20 fails a BSIM4 check at ss, which shows only as a time step too
    small at ss_cold. The device is now 8 um long.
 
+Power-down
+----------
+
+PD comes in on VDDD levels and et_clkgen buffers it into PDI and PDIB, as it buffers RST. CLK
+meets a NOR with PDI at the first gate, and both phase NORs take PDI, so every phase and LATCH sits
+low and no edge passes. RSTI is RST or PDI, so both integrators stay in reset. The chopper's four
+gate lines come from NORs with PD, so every input switch is open. In et_bias the gate lines pg and
+vcp go to VDDA and ng and vcn to VSS. The output common modes of both op-amps then fall to VSS,
+and the wake is set by Int1's switched-capacitor common-mode loop bringing them back.
+
+Start-up leg idle after a short sleep
+   With the core's lines clamped, the start-up sense node kept its charge on 53 fF, so a wake
+   after a few cycles released the core in its zero-current state with the leg idle. MN17 now pulls
+   the sense node low in PD, and MN18, gated by PDIB and in series with the leg's pull-down MN13,
+   keeps the leg from fighting the clamp on pg. The planted fault that removes MN17 leaves IB1 at
+   zero after both sleeps of the wake bench, which reads the window's 27 us and misses wake_us.
+
+Op-amp mirrors running on their gates' charge
+   With the bias core off, IB1 and IB2 floated and Int1's mirrors kept running on their gates'
+   charge: at ff_hot VDDA drew 0.19 uA 51 us into the sleep and was still falling. MP11 and MP12 now
+   pull IB1 and IB2 to VDDA in PD, and VDDA draws 0.087 uA, flat. Int2's VBN, a cascoded diode
+   whose cascode turns off first, kept enough charge to run the CMFB tails (0.22 uA at ff_hot); M35
+   now pulls it to VSS. Int1's own vbn is left free, since a clamp there saved 0.6 nA.
+
+Second stage on its capacitors' charge (Int1 op-amp)
+   g2p, g2n and ctl hold their running charge on the Miller and common-mode sense capacitors when
+   the bias lines go, so the second stage would keep about 2 x 40 uA. MOFFP and MOFFN pull g2p and
+   g2n to VSS and MOFFC pulls ctl to VDDA, with L = 1 for low leakage on those nodes. In the drawn
+   cell the clamps sit in a level of their own between the reset switch and the CMFB switches,
+   with VSS and VDDA lines between them and the clock tracks, and MOFFC has two fingers about a
+   drain on the centre line. The cell grows from 76 x 149 to 76 x 155 um and still passes its own
+   configuration. Its gain row reads 91.753 dB at ff_hot against 91.768 dB before. ``make
+   coupling`` gives 0.84 and 0.78 fF from g2p and g2n to the clocks and 0.240 and 0.241 fF to PD.
+
+Common-mode divider in sleep
+   et_vcm's divider stays on the references in PD. Cut, its nodes would float on 12 pF and drift
+   with junction leakage over a sleep of seconds, so the refill at wake (about 11 us to 1%) would
+   depend on the sleep's length, which no bench of a few tens of cycles can show. Kept, it needs
+   no switch in the divider while converting. It costs 0.34 to 0.42 uA of the PD current, which
+   keeps the current asleep above its 0.2 uA goal at every corner.
+
+Wake time and its reference
+   The wake bench reads every line once a cycle, 20 ns before each CLK rise. A line's running
+   value is its reading in the last cycle before PD first rises, and it is within 1% when it
+   differs from that value by at most 1% of it, a PMOS gate line and ctl taken as their drop below
+   VDDA and every other line as its voltage above VSS. The wake time runs from the fall of PD to
+   the last reading outside 1%. The bench runs 15 cycles before its first sleep, because VCMO
+   settles about 11 mV from its DC value under the clock's load: with 5 cycles the output common
+   mode stayed more than 1% off its reference and the wake read the window's 27 us at tt. Every
+   bias line is within 1% in the first cycle after PD falls, and Int1's output common mode is the
+   last line at every corner, since the loop corrects about a quarter of its error a cycle.
+
+Wake bench tolerances
+   At ngspice's reltol of 1e-4 one wake run took 415 s at tt. At 1e-3 it took 135 s in 2.7 times
+   fewer time points, and read 19.25 and 18.40 us after the short and the long sleep at tt
+   against 18.78 and 18.75 us (20.75 and 20.41 against 20.17 and 19.94 us at ss_hot), within
+   0.8 us. A charge tolerance of 1 pC halved the time again but let VCMO drift by about 1.5% under
+   the clock, so ss_hot read as never settled and ss_cold as 26.9 us. It was dropped, and a
+   largest step of 100 ns moved the short wake by 0.75 us, so the step stays at 50 ns.
+
+Current asleep
+   pd_current counts, for each of VDDA, VDDD, REFP and REFN, the current that its source delivers
+   into the macro, and a pin that takes current back counts zero, so the divider's current from
+   REFP to REFN counts once. It is the mean over the last cycle of a 52-cycle sleep, 51 us after PD
+   rose, with CLK running. The parts are given in the README's results.
+
+Benches moved by the clamps
+   reset_cm at tt went from 13.5 to 17.4 mV, because the bench starts from an operating point where
+   MOFFC's off leakage now places the floating ctl at 1.20 V instead of 0.90 V; without MOFFC it
+   reads 13.5 mV again. The charge transfer's gain error at tt went from 0.00834 to 0.00818%, from
+   the chopper's new gate drivers, inside the bench's resolution. The new devices move ngspice's
+   mismatch draws, so the 30-sample rows now come from other dice than before.
+
 Benches
 -------
 
 Numerical resolution of the comparator bench
    At the default reltol of 1e-4 a StrongARM resolves the simulator's own imbalance of about
-   0.2 mV, so a 0.1 mV test says nothing. The comparator bench sets reltol = 1e-6 and vntol =
-   1 nV for its own transient.
+   0.2 mV, so a 0.1 mV test says nothing. The comparator bench sets reltol = 1e-5 and vntol =
+   1 nV for its own transient. It first ran at 1e-6, and 1e-5 gave the same decisions and a
+   margin 12 ps longer at tt (3.304 against 3.292 ns) and 6 ps at ff_hot (2.466 against 2.460 ns)
+   in 71 s against 131 s at tt (``signoff sim signoff/ellipse_tally.toml comp``, 2026-12-24).
 
 Resolution of the charge-transfer bench
    The gain before trim must be read to 0.005%, 22 uV on a step of 0.45 V. On the schematics a
@@ -768,6 +843,24 @@ Model against the unquantised conversion
    the late share (dac_echo). The same run then reads 2.2 uV, with the ideal 34.7 uV away. The
    trim bench's static measurement has no late share, which at OSR 256 leaves 0.0007% of gain out
    of the trim rows.
+
+Model against the conversion after power-down
+   In the clean-clone CI run of commit 8bb6f99 (2026-12-24) model_match_uv read 18.99 uV at
+   ss_cold against its 15 uV, with 11.6 uV at ff_hot, 5.4 uV at ss_hot and 0.5 uV at tt. The
+   transistors' unquantised result at ss_cold moved by 0.4 uV from the run of commit 0cc62c6
+   (16.7 against 16.3 uV above the ideal modulator), although the conversion now starts from
+   sleep. The model moved by about 6 uV: the charge-transfer bench read Int1's gain before trim at
+   +0.0078% at ss_cold against +0.0068% at commit 533dbac (``signoff sim
+   signoff/ellipse_tally.toml transfer --corner ss_cold`` on both), after the chopper's and the
+   clock generator's gate drivers changed for power-down. That is the bench's own resolution
+   (Resolution of the charge-transfer bench), and the row stands in ``signoff/pending``. Across
+   the corners the transistors sit 16.7 to 48.0 uV above the ideal modulator and the model 29.6
+   to 36.4 uV, so a term that grows with the circuit's speed is missing from the model or the
+   charge transfer. First attempt: the model's charge transfer at reltol 1e-5, with the
+   conversion's own transistor results of that CI run, gave 3.1, 9.8, 1.0 and 15.05 uV at tt,
+   ss_cold, ss_hot and ff_hot (the loop benches run again on that run's netlists, 2026-12-24),
+   which still misses at ff_hot and costs a second charge-transfer run a corner, so it was not
+   kept.
 
 Trim inputs spread over 2 mV
    With the two inputs each spread over +-1 mV, the trim procedure's fit erred by 0.0016% rms and

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn. Each row below is a failing case found in
 that review, the fix taken and the test or run that covers it. Rows S1 onward come from a second
 reading of the plan, rows C1 to C5 from a review of the first circuit, rows W1 to W5 from a
-review of the work orders for the corners, the layout, the model and the sequencer, and rows V1
-to V10 from a review of the built specification. Where the
+review of the work orders for the corners, the layout, the model and the sequencer, rows V1
+to V10 from a review of the built specification, and rows P1 to P5 from a review of the plan for
+power-down, OSR 512, the second channel and the rest of the layout. Where the
 covering part is not built yet, the row says so, and the part stands in ``signoff/pending``.
 The model rows run on the model of ``ellipse_tally.model`` with its parameters from the transistor
 benches of the same corner and sample (``ellipse_tally.parameters``).
@@ -327,4 +328,50 @@ benches of the same corner and sample (``ellipse_tally.parameters``).
        bench alone, the gain over samples comes from the trim bench, and the planted chopper slip
        is judged on the nominal die at 4 corners (4 runs against 30). No row, corner or sample was
        dropped.
+     - ``/usr/bin/time .ci/run`` on a clean clone; the design notes' run table.
+   * - P1
+     - After a short sleep the bias never restarts: with the core's lines clamped, the start-up
+       sense node keeps its charge on 53 fF, so at PD low the core is released in its
+       zero-current state with the leg idle, and IB1 = IB2 = 0 with no flag. An operating-point
+       start hides it.
+     - serious
+     - In PD the sense node is pulled low (MN17), so the leg re-arms, and the leg's pull-down is
+       cut by MN18, gated by PD's complement, so that the clamp on pg and the leg never fight.
+     - wake_us at every corner, after a 2-cycle and a 52-cycle sleep from a running state (wake
+       bench); the planted fault that leaves MN17 out reads the window's 27 us and misses it.
+   * - P2
+     - In PD, Int1's second stage keeps about 2 x 40 uA on the charge of its Miller and
+       common-mode sense capacitors once the bias lines are off, and an operating point hides it.
+     - serious
+     - PD clamps g2p and g2n to VSS and ctl to VDDA in the drawn et_int1_ota, pulls IB1, IB2 and
+       Int2's VBN to their rails, and the current asleep is read in a transient.
+     - pd_current at every corner, read 51 us after PD rose in the wake bench's transient.
+   * - P3
+     - A START from sleep went straight to the 3-cycle reset, while the bias, the op-amps' lines
+       and the switched-capacitor common-mode loop need about 20 us.
+     - serious
+     - et_seq owns PD. A START from sleep runs a WAKE of 32 cycles with PD low and RST and BUSY
+       high before the 3-cycle reset, and the power-up reset is part of it. The macro sleeps after
+       power-on and from the CLK rise that raises DONE, AWAKE keeps it powered, and a START while
+       awake skips the WAKE.
+     - seq_bench, whose monitor holds every PD fall to exactly 32 cycles with RST and BUSY high;
+       conv, which starts from sleep at every corner (conv_seq, conv_p07, model_match_uv); wake_us,
+       whose 25 us limit keeps 20% of the WAKE count in hand.
+   * - P4
+     - The macro's LVS cannot match while et_adc, et_int1 and et_int2 carry estimated wire
+       capacitors that the layout does not have.
+     - serious
+     - The estimated loads move to subcircuits of their own beside et_adc. Not built yet: it comes
+       with the rest of the layout and stands in ``signoff/pending``.
+     - Not covered yet.
+   * - P5
+     - The CI budget was already used up, and the plan adds a conversion from sleep, a wake bench
+       at every corner with a planted fault, and model rows at OSR 512.
+     - serious
+     - Each bench has an allocation of core-minutes in the design notes. The wake bench runs at
+       reltol 1e-3, which reads its 1% bands, and ends after the short sleep when the bias has not
+       restarted, so the planted fault costs half a run. The trim deck runs on KLU, the comparator
+       bench at reltol 1e-5, the conversion runs the model's benches only at +0.7 FS, where the
+       model rows are judged, int1_gain_error takes the charge transfer that the inl bench runs
+       anyway, and the model's staircase search runs in C.
      - ``/usr/bin/time .ci/run`` on a clean clone; the design notes' run table.

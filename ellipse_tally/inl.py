@@ -97,6 +97,7 @@ def main():
     print(f"int2_offset_mv = {errors.int2_offset * 1e3:.6g}")
     print(f"comparator_offset_mv = {errors.comparator_offset * 1e3:.6g}")
     print(f"gain_err_signed_pct = {errors.gain * 100:.6g}")
+    print(f"gain_err_pct = {figures['charge-transfer']['gain_err_pct']:.6g}")
     print(f"steps = {words.size}")
     print(f"steps_checked = {checked}")
     print(f"model_s = {used:.1f}")

@@ -135,7 +135,9 @@ def measure(waves, vdd, vddd):
     stretches = sleeps(waves, vddd)
     short = [s for s in stretches if s[1] - s[0] < SHORT_SLEEP_CYCLES * period]
     long = [s for s in stretches if s[1] - s[0] > LONG_SLEEP + period]
-    if len(short) != 1 or len(long) != 1 or len(stretches) != 2:
+    # the deck ends after the short sleep's window when the bias has not restarted
+    stopped = len(stretches) == 1 and len(short) == 1
+    if not stopped and (len(short) != 1 or len(long) != 1 or len(stretches) != 2):
         raise RuntimeError("the run needs one short sleep and one sleep longer than 50 us")
 
     first_rise = stretches[0][0]
@@ -152,7 +154,7 @@ def measure(waves, vdd, vddd):
     names = list(relative)
 
     figures, slowest, unsettled = {}, {}, []
-    for label, (rise, fall) in (("short", short[0]), ("long", long[0])):
+    for label, (rise, fall) in (("short", short[0]),) + (() if stopped else (("long", long[0]),)):
         later = [r for r, _ in stretches if r > fall]
         end = min(later) if later else time[-1]
         wake = settle(instants, errors, fall, end)
@@ -164,6 +166,11 @@ def measure(waves, vdd, vddd):
         out = np.nonzero(window & (errors > BAND))[0]
         at = out[-1] if len(out) else np.nonzero(window)[0][0]
         slowest[label] = names[int(np.argmax(stacked[:, at]))]
+    if stopped:
+        if "short" not in unsettled:
+            raise RuntimeError("the run ended after the short sleep, but its wake had settled")
+        figures["wake_us"] = figures["wake_short_us"]
+        return figures, slowest, unsettled
     figures["wake_us"] = max(figures["wake_short_us"], figures["wake_long_us"])
 
     rise, fall = long[0]

@@ -143,3 +143,18 @@ def test_a_file_is_read_and_a_garbled_or_missing_one_refused(tmp_path):
         wake.read(path)
     with pytest.raises(RuntimeError):
         wake.read(tmp_path / "none.dat")
+
+
+def test_a_run_ended_after_the_short_sleep_reads_its_window():
+    # the deck stops at 44.4 us when IB1 has not restarted after the short sleep
+    def recovery(name, since, level):
+        return np.where(np.isfinite(since), 0.0, level) if name == "IB1" else level
+    figures, slowest, unsettled = wake.measure(waves(recovery, end=44.4e-6), VDD, VDD)
+    assert unsettled == ["short"] and slowest == {"short": "IB1"}
+    assert figures["wake_us"] == figures["wake_short_us"] == pytest.approx(44.4 - 17.501, abs=0.02)
+    assert "pd_current_ua" not in figures
+
+
+def test_a_run_ended_after_a_settled_short_sleep_is_refused():
+    with pytest.raises(RuntimeError, match="had settled"):
+        wake.measure(waves(end=44.4e-6), VDD, VDD)

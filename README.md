@@ -4,7 +4,8 @@ ellipse-tally is a hard macro for a wearable health chip: a fully differential, 
 second-order incremental feed-forward delta-sigma ADC on SKY130 at 1.8 V (1.62 to 1.98 V, -10 to
 70 C). It converts battery and skin-temperature bridge voltages. Each result is two conversions
 with the input polarity swapped (system chopping), so offset and charge injection cancel. A 5-bit
-capacitor trim sets the gain after production test. The OSR is 64 or 256.
+capacitor trim sets the gain after production test. The OSR is 64, 256 or 512. Between
+conversions the macro sleeps (PD), and the sequencer wakes it through a fixed WAKE count.
 
 ## Block diagram
 
@@ -14,7 +15,7 @@ capacitor trim sets the gain after production test. The OSR is 64 or 256.
                   CHOP            |                                                                        |
                  u, v1, v2 ------------------------> et_adder (b0 u + a1 v1 + a2 v2) --y--> et_comp --D----+
                                                                                                             |
- CLK --> et_clkgen: P1, P1D, P2, P2D, P2DP = P2D.D, P2DN = P2D.!D, LATCH  <----------------------------------+
+ CLK, RST, PD --> et_clkgen: P1, P1D, P2, P2D, P2DP = P2D.D, P2DN = P2D.!D, LATCH, PDI <-----------------------+
  et_bias: IB1 (Int1), IB2 (Int2)        et_vcm: VCMO 0.9 V, VCMI 0.5 V, VCMC 0.55 V from REFP/REFN
 ```
 
@@ -117,20 +118,20 @@ reference is kept.
 
 | cell | kind | what it holds |
 |---|---|---|
-| et_bias | xschem | beta-multiplier reference with cascoded mirrors and a start-up leg; sinks IB1 = 10 uA and IB2 = 5 uA |
-| et_vcm | xschem | 18-unit res_high_po divider from REFP to REFN (0.38 uA) with MIM decoupling |
-| et_chop | xschem | input polarity swap, LVT transmission gates |
-| et_int1_ota | xschem, drawn | two-stage op-amp: LVT PMOS folded cascode, two-pair CT CMFB, common-source stage, SC CMFB, Miller compensation; common-centroid input pair with dummies and guard ring and its reset switch centred between the output trunks (layout/et_int1_ota.tcl, 76 x 149 um) |
+| et_bias | xschem | beta-multiplier reference with cascoded mirrors and a start-up leg; sinks IB1 = 10 uA and IB2 = 5 uA; in PD its lines go to their rails and the start-up leg is held re-armed |
+| et_vcm | xschem | 18-unit res_high_po divider from REFP to REFN (0.38 uA, kept on in PD) with MIM decoupling |
+| et_chop | xschem | input polarity swap, LVT transmission gates, all open in PD |
+| et_int1_ota | xschem, drawn | two-stage op-amp: LVT PMOS folded cascode, two-pair CT CMFB, common-source stage, SC CMFB, Miller compensation; common-centroid input pair with dummies and guard ring and its reset switch centred between the output trunks, PD clamps on g2p, g2n and ctl (layout/et_int1_ota.tcl, 76 x 155 um) |
 | et_int1_sc | xschem, drawn | bottom-plate sampling, Cs 1 pF and Ci1 2 pF as 62.7 fF units in one common-centroid array, DAC switches, reset, bridged 5-bit trim array with its fixed 16 units interleaved with bit 4, clocks brought in at the bottom edge in two groups placed alike about the centre (layout/et_int1_sc.tcl) |
-| et_int2_ota | xschem | single-stage LVT PMOS folded cascode with degenerated CT CMFB |
+| et_int2_ota | xschem | single-stage LVT PMOS folded cascode with degenerated CT CMFB; VBN clamped in PD |
 | et_int2_sc | xschem | Cs2 150 fF, Ci2 1 pF, switches, reset |
 | et_adder | xschem | passive adder, 60 : 90 : 160 fF, reset every cycle |
 | et_comp | xschem | PMOS-input StrongARM latch, buffered outputs, gated set-reset latch |
-| et_clkgen | xschem | non-overlapping phases from kit standard cells and RC delays, DAC gating |
-| et_seq | SystemVerilog | sequencer: power-up reset, START, OSR_SEL latched at START, RST and CHOP, second-order cascaded-integrator decimation, S = D(+) - D(-) (rtl/et_seq.sv; testbench tb/et_seq_tb.sv) |
+| et_clkgen | xschem | non-overlapping phases from kit standard cells and RC delays, DAC gating; buffers PD and holds every phase low with the integrators in reset while asleep |
+| et_seq | SystemVerilog | sequencer: PD with a 32-cycle WAKE and AWAKE, START, OSR_SEL[1:0] latched at START (11 refused with ERR), RST and CHOP, second-order cascaded-integrator decimation, 19-bit S = D(+) - D(-) (rtl/et_seq.sv; testbench tb/et_seq_tb.sv) |
 | et_int1, et_int1_wires, et_int2, et_adc | SPICE | the integrators and the macro, with estimated wire loads (for et_int1 in et_int1_wires, between and beyond the two drawn cells) |
 
-Macro ports (et_adc): VDDA VDDD VSS INP INN REFP REFN CLK RST CHOP TRIM0 to TRIM4 D.
+Macro ports (et_adc): VDDA VDDD VSS INP INN REFP REFN CLK RST PD CHOP TRIM0 to TRIM4 D.
 
 ## Use
 
@@ -150,8 +151,8 @@ at the crossings of the specification's ranges (outside CI).
 
 The project needs the SKY130 kit at `$PDK_ROOT`, ngspice (with its d_cosim code model for
 Icarus), Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts at `$FLOW_HOME`, xschem,
-Magic, Netgen, KLayout (with its Python module in `$PYTHON_EXE` for the pictures), Python 3 with
-NumPy and pytest (matplotlib for `make datasheet`), and
+Magic, Netgen, KLayout (with its Python module in `$PYTHON_EXE` for the pictures), gcc (for the
+model's staircase search in C), Python 3 with NumPy and pytest (matplotlib for `make datasheet`), and
 `signoff`, the sign-off command installed on the design machines. `signoff run
 signoff/ellipse_tally.toml` judges every row of the specification; only a run whose last line is
 SIGNOFF PASS is signed off. Rows not met yet, and parts not built yet, are listed with their
