@@ -79,6 +79,9 @@ vrst rst 0 pwl(0 {vddd} 1.501u {vddd} 1.503u 0)
 .options reltol=1e-5 vntol=1e-9 abstol=1e-15
 * KLU solves this macro-sized matrix faster; the deck runs no .noise
 .options klu
+* a truncation-error tolerance of 20 against the default 7: at tt the same decisions, the margin
+* 3.313 against 3.304 ns, in 19% less CPU time
+.options trtol=20
 * with a step limit of 5 ns between the edges, tt gave the decisions and margin of a 1 ns limit
 .tran 1n 7.1u 0 5n
 .control

@@ -143,6 +143,11 @@ icmo2 0 outnt dc 0 ac 0
 icmf1 0 xt.g2p dc 0 ac 0
 icmf2 0 xt.g2n dc 0 ac 0
 
+* KLU solves the clocked transient and the AC analyses in two thirds of the time with the same
+* gain, bandwidth and loop margins; ngspice's noise analysis gives no output under KLU, so the
+* noise run goes back to the sparse solver
+.options klu
+
 .control
 set num_threads=1
 
@@ -241,6 +246,7 @@ alter @icmf2[acmag] = 0
 
 * input-referred noise density at 100 kHz
 alter @vdm[acmag] = 1
+option sparse
 noise v(outpt, outnt) vdm lin 1 100k 100k
 let noise_nv = inoise_spectrum * 1e9
 

@@ -43,6 +43,9 @@ xadc vdda vddd 0 inp inn refp refn clk rst pd chop t0 t1 t2 t3 t4 d et_adc
 
 * KLU solves this macro-sized matrix faster; the deck runs no .noise
 .options klu
+* a truncation-error tolerance of 20 against the default 7: at tt the summing-node deviation
+* moved from 17.4299 to 17.4306 mV in 39% less CPU time
+.options trtol=20
 * with a step limit of 20 ns between the edges, tt gave the levels of a 5 ns limit to 0.02 mV
 .tran 5n 16.5u 0 20n
 .control

@@ -44,6 +44,9 @@ sctl ctl_s xadc.xint1.xota.ctl ctl_hold 0 ctl_release
 * after the short and the long sleep against 18.78 and 18.75 us at 1e-4, in 2.7 times fewer time
 * points. KLU suits this macro-sized matrix.
 .options klu reltol=1e-3
+* a truncation-error tolerance of 20 against the default 7: at tt the wake 19.19 against 19.25 us
+* and the current asleep 0.38690 against 0.38694 uA, in 12% less CPU time
+.options trtol=20
 .save v(clk) v(pd) v(vdda) i(vdda) i(vddd) i(vrefp) i(vrefn)
 + v(xadc.ib1) v(xadc.ib2) v(xadc.vcmo) v(xadc.vcmi) v(xadc.v1p) v(xadc.v1n) v(xadc.v2p) v(xadc.v2n)
 + v(xadc.xint1.xota.g2p) v(xadc.xint1.xota.g2n) v(xadc.xint1.xota.ctl) v(xadc.xint1.xota.ncm)

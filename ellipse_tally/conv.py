@@ -147,15 +147,19 @@ xadc vdda vddd 0 inp inn refp refn clk rst pd chop trim0 trim1 trim2 trim3 trim4
 {ngspice.cmfb_release(OTA, "xadc.v1p", "xadc.v1n", "xadc.vcmo")}
 * KLU cut the run time of a conversion by 28% with the same codes; no .noise runs here
 .options klu
+* a truncation-error tolerance of 10 against the default 7 takes 11 to 15% fewer Newton iterations
+* with the same codes at the four corners and the unquantised result within 1.2 uV (1.3 uV between
+* reltol 1e-4 and 1e-5 at ss_cold); at 20 a decision near the comparator's threshold flipped at tt
+.options trtol=10
 .save v(d) {currents} {residue} {' '.join(f'v({node})' for node in cosim.OUTPUTS)}
 .tran 10n {timing.stop:.12g} 0 50n
 .control
 * this ngspice is built with OpenMP and runs two threads by default, which took 1.6 times the CPU
 * time of one for about the same wall time, and a command bench's run folder has no .spiceinit
 set num_threads=1
-* ngspice drops trtol to 1 for a deck with XSPICE devices unless xtrtol is set; 7 is its default
-* and every other bench's, and 1 took 1.8 times as many time points
-set xtrtol=7
+* ngspice drops trtol to 1 for a deck with XSPICE devices unless xtrtol is set, and 1 took 1.8
+* times as many time points; xtrtol keeps the deck's 10
+set xtrtol=10
 set wr_singlescale
 set wr_vecnames
 run

@@ -17,7 +17,7 @@ compared instead, each after its own reset: the chopped result keeps half their 
 import argparse
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -64,9 +64,18 @@ class Timing:
     period: float = 1e-6
     first_rise: float = 0.5e-6
     edge: float = 2e-9
+    # the transient's step limit; 0 leaves ngspice's own, the 5 ns print step
+    max_step: float = 0.0
 
     def rise(self, cycle):
         return self.first_rise + cycle * self.period
+
+
+# The chopper comparison at a 10 ns step limit: at ss_hot samples 1 and 13 moved by 0.15 and 1.3 uV,
+# within the bench's resolution of about 1 uV (sample 13 read 2.20 uV at 5 ns, and 1.02, 1.03 and
+# 0.90 uV at trtol 10, trtol 20 and 10 ns), in a third less CPU time. The charge transfer, whose
+# gain feeds the model, keeps 5 ns.
+CHOP_MAX_STEP = 10e-9
 
 
 @dataclass
@@ -186,7 +195,7 @@ def transient_deck(cells, schedule, timing, name="transfer"):
 {ngspice.cmfb_release(OTA, "v1p", "v1n", "vcmo")}
 .options klu
 .save v(v1p) v(v1n) v(xint1.sump) v(xint1.sumn) v({CTL})
-.tran 5n {stop:.12g}
+.tran 5n {stop:.12g}{f" 0 {timing.max_step:.12g}" if timing.max_step else ""}
 .control
 set num_threads=1
 set wr_singlescale
@@ -343,6 +352,7 @@ def simulate(folder, cells, runs, timing):
 def measure(folder, header, netlist, chop=False, timing=Timing()):
     cells = cells_text(header, netlist)
     if chop:
+        timing = replace(timing, max_step=CHOP_MAX_STEP)
         runs = [Schedule.of([segment]) for segment in CHOPPED]
         schedule = Schedule.of(CHOPPED)
     else:

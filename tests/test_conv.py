@@ -101,8 +101,10 @@ def test_deck_drives_only_power_on_start_and_static_pins():
 
 def test_deck_keeps_trtol_with_xspice_devices():
     # ngspice sets trtol to 1 for a deck with XSPICE devices unless xtrtol is set before the run
-    control = deck(Timing(), 0.7, "header", "netlist", "/tmp/et_seq.vvp").split(".control\n")[1]
-    assert control.index("set xtrtol=7\n") < control.index("\nrun\n")
+    text = deck(Timing(), 0.7, "header", "netlist", "/tmp/et_seq.vvp")
+    control = text.split(".control\n")[1]
+    assert control.index("set xtrtol=10\n") < control.index("\nrun\n")
+    assert ".options trtol=10\n" in text.split(".control\n")[0]
 
 
 def test_held_over_decision_is_read_one_cycle_before_decision_0():

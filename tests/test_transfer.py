@@ -1,3 +1,4 @@
+import re
 import numpy as np
 import pytest
 
@@ -140,3 +141,10 @@ def test_bottom_plate_echo_counts_toward_the_dac():
 def test_transient_deck_runs_one_thread():
     text = transfer.transient_deck("cells", Schedule.of(PLAIN), Timing())
     assert "set num_threads=1" in text.split(".control")[1].split("\nrun\n")[0]
+
+
+def test_only_the_chopper_comparison_takes_the_longer_step_limit():
+    plain = transfer.transient_deck("cells", Schedule.of(PLAIN), Timing())
+    assert re.search(r"(?m)^\.tran 5n [0-9.e+-]+$", plain)
+    chopped = transfer.transient_deck("cells", Schedule.of(CHOPPED[:1]), Timing(max_step=transfer.CHOP_MAX_STEP))
+    assert re.search(r"(?m)^\.tran 5n 5\.5e-06 0 1e-08$", chopped)
