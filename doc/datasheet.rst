@@ -154,7 +154,7 @@ After POR_N rises, the synchronizer holds et_seq in reset for two CLK rises, and
 from the third. The macro is then asleep (PD high, RST high, BUSY low). A START from sleep first
 runs a WAKE of 32 cycles with PD low and RST high, in which the bias starts through its start-up
 leg, the op-amps' lines follow, and Int1's switched-capacitor common-mode loop settles, which
-corrects about 29% of its error a cycle. The slowest corner's wake is about 21 us, so the count
+corrects about 29% of its error a cycle. The slowest corner's wake is 20.0 us, so the count
 keeps more than 20% in hand. A START while awake (AWAKE high) skips the WAKE. The conversion runs
 as below, counting CLK rises from the one at which START is sampled high (rise k), with j = k + 32
 from sleep and j = k while awake.
@@ -305,11 +305,10 @@ Every figure states its source. "Extracted" means Int1 (et_int1_ota and et_int1_
 extracted layout, capacitance only, with the other blocks as transistor-level schematics (kit
 models, junction areas and estimated wire loads). "Schematic" means the block's schematic on its
 own bench. "Model" means the Python model of errors and noise, with its parameters taken from
-short transistor benches of the same corner and sample on the extracted Int1. Two kinds of run
-made the figures: the clean-clone CI run of commit 0cc62c6 on 2026-12-23 (every corner, 30
-mismatch samples where a row asks for them), and for the plots single-bench runs of ``signoff sim``
-on the working tree of the same day, named in each caption. The worst value over the row's
-corners and samples is given, with its corner.
+short transistor benches of the same corner and sample on the extracted Int1. The tables' figures
+come from the clean-clone CI run of commit 869e0f7 on 2026-12-24 (every corner, 30 mismatch samples
+where a row asks for them), and each plot's caption names the run that drew it. The worst value
+over the row's corners and samples is given, with its corner.
 CI runs every row again at every corner on each landing.
 
 Op-amps, bias and blocks:
@@ -329,91 +328,91 @@ Op-amps, bias and blocks:
      - ≥ 80 dB
      - 85.9 dB (ff_hot), 96.4 dB at tt
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Int1 DC gain, stretch (int1_gain_stretch)
      - tt
      - ≥ 90 dB
      - 96.4 dB
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Int1 unity-gain bandwidth (int1_ugb)
      - every corner
      - ≥ 12 MHz
      - 17.4 MHz (ss_cold), 22.4 MHz at tt
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Int1 phase margin (int1_pm)
      - every corner
      - ≥ 60 deg
-     - 83.4 deg (ff_hot)
+     - 83.3 deg (ff_hot)
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Int1 first-stage common-mode loop phase margin (int1_cm1_pm)
      - every corner
      - ≥ 45 deg
      - 97.1 deg (ff_hot)
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Int1 second-stage (switched-capacitor) common-mode loop phase margin (int1_cm2_pm)
      - every corner
      - ≥ 45 deg
-     - 127.6 deg (ff_hot)
+     - 127.5 deg (ff_hot)
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Int2 phase margin under its integrator load (int2_pm)
      - every corner
      - ≥ 60 deg
      - 75.8 deg (ff_hot)
      - schematic
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Int2 common-mode loop phase margin (int2_cm_pm)
      - every corner
      - ≥ 45 deg
      - 92.1 deg (ss_cold)
      - schematic
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Bias start-up after the supply settles, 1 us and 1 ms ramps from 0 V (bias_startup)
      - every corner
      - ≤ 20 us
-     - 0.0015 us (ss_cold)
+     - 0 us at every corner: within 5% before the supply settles
      - schematic
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Bias start-up from the zero-current state (bias_dead_start)
      - every corner
      - ≤ 20 us
-     - 6.7 us (tt)
+     - 5.9 us (ss_cold)
      - schematic
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Op-amp bias lines from the zero-current state, within 10 mV (ota_start)
      - every corner
      - ≤ 20 us
      - 0.80 us (ss_cold)
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Signal switch on-resistance, 0.45 to 1.35 V (sw_ron)
      - every corner
      - ≤ 10 kOhm
      - 7.33 kOhm (ss_cold)
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Summing-node common mode after reset, against VCMI (reset_cm)
      - every corner
      - ≤ 50 mV
-     - 19.2 mV (ss_cold)
+     - 22.8 mV (ss_cold)
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Comparator decisions wrong at 0.1 mV (comp_errors)
      - both signs, either previous state, every corner
      - 0
      - 0
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Comparator decision to close of its window at 0.1 mV (comp_margin)
      - every corner
      - ≥ 0 ns
      - 2.48 ns (ff_hot)
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
 
 Conversion, supply and sequencer:
 
@@ -432,51 +431,51 @@ Conversion, supply and sequencer:
      - ≤ 0.1% FS
      - 0.0496% FS (+0.7 FS), 0 at -0.5 and 0 FS
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Chopped OSR-64 result of +0.7 FS against the ideal modulator (conv_p07)
      - every corner, RST and CHOP from et_seq
      - ≤ 0.1% FS
      - 0.0992% FS (ss_cold), 0.0496% FS at the other corners
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Analog supply current, mean over a conversion (supply_current)
      - tt, +0.7 FS
      - ≤ 500 uA
      - 303 uA
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Model against transistors, chopped OSR-64 code of +0.7 FS (model_match)
      - every corner, +0.7 FS
      - ≤ 0.1% FS
-     - 0.0496% FS (the model's word 2828 against the transistors' 2826 at tt)
+     - 0.0496% FS (the model's word 2828 against the transistors' 2826 at tt and ss_hot)
      - model and extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Model against transistors, unquantised chopped OSR-64 result of +0.7 FS (model_match_uv)
      - every corner
      - ≤ 15 uV
-     - 14.4 uV (ff_hot), 2.2 uV at tt; the ideal modulator 16.3 to 48.4 uV away
+     - 18.2 uV (ss_cold), unmet; 0.8 uV at tt; the ideal modulator 17.5 to 49.1 uV away
      - model and extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - S of et_seq against the Python decimation of the same D trace (conv_seq)
      - every corner, +0.7 FS
      - 0
      - 0 (S = 2826 at tt from et_seq and from the Python decimation)
      - logic in the extracted run
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Sequencer bench: mismatching results, cases checked, unknown outputs after reset
        (seq_bench, seq_bench_cases, seq_reset)
      - Icarus
      - 0, ≥ 20, 0
-     - 0 failures, 35 cases, 0 unknown outputs
+     - 0 failures, 71 cases, 0 unknown outputs
      - logic
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Sequencer flow: routing violations, setup and hold slack at slow and fast corners with a
        5% derate (seq_route, seq_setup_slow, seq_hold_slow, seq_setup_fast, seq_hold_fast)
      - OpenROAD, sky130hd
      - 0, ≥ 0 ns
-     - 0 violations; setup 6.62 ns (slow, ss_n40C_1v60), 8.80 ns (fast); hold 0.87 ns (slow), 0.23 ns (fast)
+     - 0 violations; setup 6.59 ns (slow, ss_n40C_1v60), 8.79 ns (fast); hold 1.17 ns (slow), 0.21 ns (fast)
      - logic
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
 
 Gain and trim:
 
@@ -493,58 +492,152 @@ Gain and trim:
    * - Gain error after one trim at 1.8 V and 27 C (gain_trimmed)
      - every corner, 30 samples
      - ≤ 0.05% FS
-     - 0.0095% FS (ff_hot, sample 26), 0.0086% FS at tt
+     - 0.0095% FS (ff_hot, sample 5), 0.0086% FS at tt
      - model
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Gain error before trim, code 16, printed (gain_pretrim)
      - every corner, 30 samples
      - none
-     - 0.0066 to 0.0095% FS; every die keeps code 16
+     - 0.0065 to 0.0095% FS; every die keeps code 16
      - model
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Int1 gain before trim against REFP - REFN at the sources (int1_gain_error)
      - every corner
      - ≤ 0.03%
-     - 0.0083% (tt)
+     - 0.0085% (ff_hot), 0.0082% at tt
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - The same over mismatch, from the trim bench's static measurement (int1_gain_error_samples)
      - every corner, 30 samples
      - ≤ 0.03%
-     - 0.0095% (ff_hot, sample 26)
+     - 0.0095% (ff_hot, sample 5)
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Gain error after one trim of the same die behind reference errors of -0.75, -0.4, +0.4 and
        +0.75%, worst of the four (trim_span)
      - every corner, 30 samples
      - ≤ 0.05% FS
-     - 0.0282% FS (ff_hot, sample 28)
+     - 0.0282% FS (ff_hot, sample 2)
      - model
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Gain change at code 0 from code 16 (trim_low)
      - every corner, 30 samples
      - ≤ -0.775%
      - -0.804% (ff_hot)
      - model of the extracted array
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Gain change at code 31 from code 16 (trim_high)
      - every corner, 30 samples
      - ≥ +0.725%
-     - +0.767% (ff_hot)
+     - +0.766% (ff_hot)
      - model of the extracted array
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Largest step between adjacent codes (trim_step_max)
      - every corner, 30 samples
      - ≤ 0.06%
      - 0.0555% (ss_cold)
      - model of the extracted array
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Smallest step between adjacent codes (trim_step_min)
      - every corner, 30 samples
      - ≥ 0.04%
      - 0.0492% (ff_hot)
      - model of the extracted array
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
+
+Power-down, wake and energy:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 16 10 19 10 20
+
+   * - Row
+     - Conditions
+     - Limit
+     - Worst
+     - Source
+     - Run
+   * - Wake from PD low until every bias line, both op-amps' common modes, VCMO and VCMI are
+       within 1% of their running values, worse of a 2-cycle and a 52-cycle sleep (wake_us)
+     - every corner, CLK running, RST high
+     - ≤ 25 us
+     - 20.0 us (ss_hot), 19.2 us at tt
+     - extracted
+     - CI run of commit 869e0f7
+   * - Current asleep, VDDA + VDDD + REFP + REFN, 51 us after PD rose (pd_current)
+     - every corner, CLK running
+     - ≤ 1 uA
+     - 0.51 uA (ff_hot), 0.39 uA at tt
+     - extracted
+     - CI run of commit 869e0f7
+   * - The same against its goal (pd_current_goal)
+     - every corner
+     - ≤ 0.2 uA, stretch
+     - 0.34 to 0.51 uA, unmet
+     - extracted
+     - CI run of commit 869e0f7
+   * - Energy of one chopped OSR-256 conversion from sleep, wake included, printed
+     - every corner, +0.7 FS
+     - none
+     - 453 nJ (ff_hot), 303 nJ at tt
+     - extracted
+     - CI run of commit 869e0f7
+   * - Mean current at one chopped OSR-256 conversion a second, printed
+     - every corner, +0.7 FS
+     - none
+     - 0.78 uA (ff_hot), 0.56 uA at tt
+     - extracted
+     - CI run of commit 869e0f7
+   * - et_seq leakage on VDDD, printed (seq_leakage)
+     - fast library at 100 C, a bound on ff_hot
+     - 1000 nA, stretch
+     - 4046 nA, unmet; 3.5 nA with the fast library at -40 C
+     - logic
+     - CI run of commit 869e0f7
+
+The wake is the time from the fall of PD until every line stays within 1% of the value that it
+holds in the last cycle before the macro went to sleep, each line read 20 ns before every CLK rise
+(a PMOS gate line and Int1's common-mode control node as their drop below VDDA). Every bias line is
+within 1% in the first cycle, and the last line is Int1's output common mode, which the
+switched-capacitor loop brings back from VSS at about a quarter of its error a cycle (VCMI after
+the short sleep at ss_cold). The WAKE count of 32 cycles keeps 38% in hand at the slowest corner.
+
+In sleep the macro's only load on the references is the common-mode divider, 0.38 uA from REFP
+into REFN at tt (0.34 uA at ss_hot, 0.42 uA at ff_hot). Every input switch is open, so INP and INN
+see no load. Each pin counts the current that its source delivers, and a pin that takes current
+back counts zero, so the divider's current counts once. At ff_hot the current asleep is 0.42 uA
+from REFP, 0.09 uA from VDDA (junction and subthreshold leakage) and 0.002 uA from VDDD.
+
+The conversion bench runs the whole circuit from sleep with et_seq in the loop, then stops CLK
+after DONE and reads the current asleep 50 us later. It prints the energy delivered at the four
+pins from the fall of PD to DONE (91 nJ at tt for the OSR-64 conversion, 19 nJ of it in the WAKE)
+and extends it to OSR 256 at the mean power of the measured halves. The mean current at one
+conversion a second adds the current asleep over the rest of the second.
+
+OSR 512 (model):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 16 10 19 10 20
+
+   * - Row
+     - Conditions
+     - Limit
+     - Worst
+     - Source
+     - Run
+   * - INL at 15 bits over ±0.9 FS, OSR 512, LSB = FS/2^14 (inl15_osr512)
+     - every corner
+     - ≤ 1 LSB
+     - 0.76 LSB (ff_hot), 0.65 at least
+     - model
+     - CI run of commit 869e0f7
+   * - Input-referred noise of a chopped OSR-512 result, an estimate, printed (noise_osr512)
+     - every corner
+     - ≤ 40 uVrms
+     - 7.9 uVrms (ff_hot), 6.7 at least
+     - model
+     - CI run of commit 869e0f7
 
 Offset, noise and linearity:
 
@@ -561,51 +654,51 @@ Offset, noise and linearity:
    * - Chopped offset, unquantised transfer at zero input (offset_chopped)
      - ss_hot, 30 samples
      - ≤ 50 uV
-     - 1.55 uV (sample 9)
+     - 1.77 uV (sample 28)
      - model
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Chopped offset of the nominal die (offset_chopped_corners)
      - every corner
      - ≤ 50 uV
-     - 0.65 uV (ss_hot)
+     - 0.57 uV (ss_cold)
      - model
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Unchopped offset, printed (offset_unchopped)
      - ss_hot, 30 samples
      - none
-     - 0.089 to 5.8 mV
+     - 0.16 to 6.9 mV
      - model
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Int1 input-referred offset, unchopped, printed (int1_offset)
      - ss_hot, 30 samples
      - none
-     - 0.11 to 5.8 mV
+     - 0.072 to 6.8 mV
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Chopped offset left by the chopper's asymmetry, printed (chop_residual)
      - ss_hot, 30 samples
      - none
-     - 0.029 to 1.55 uV, near the bench's resolution of about 1 uV
+     - 0.007 to 1.77 uV, near the bench's resolution of about 1 uV
      - extracted
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - Input-referred noise of a chopped OSR-256 result, an estimate from .noise and kT/C (noise)
      - every corner
      - ≤ 40 uVrms
      - 10.2 uVrms (ff_hot), an estimate; 9.2 at tt
      - model
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - INL at 14 bits over ±0.9 FS, OSR 256, LSB = FS/2^13 (inl14)
      - every corner
      - ≤ 2 LSB
-     - 1.34 LSB (tt); 1.16 at least
+     - 1.38 LSB (ff_hot); 1.17 at least
      - model
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
    * - INL at 15 bits, stretch (inl15_stretch)
      - every corner
      - ≤ 1 LSB
-     - 2.69 LSB (tt), unmet
+     - 2.76 LSB (ff_hot), unmet
      - model
-     - CI run of commit 0cc62c6
+     - CI run of commit 869e0f7
 
 The noise figure is an estimate: ngspice has no periodic noise analysis and its devices make no
 noise in a transient, so the op-amps' densities come from .noise in phase 2 and the model carries
@@ -615,7 +708,7 @@ from Int2. The sampling capacitors are taken at the corner's MIM value, which at
 7.6 uVrms of kT/C.
 
 INL is the largest deviation of the chopped result from the line through its values at -0.9 and
-+0.9 FS, read at every step edge of the result. At tt the same result reads 1.26 LSB against its
++0.9 FS, read at every step edge of the result. At tt the same result reads 1.34 LSB against its
 least-squares line, its analog part (Int2's residue added back) bends by 0.005 LSB, and the ideal
 loop alone gives 1.31 LSB, so quantisation sets the figure.
 
@@ -623,14 +716,14 @@ loop alone gives 1.31 LSB, so quantisation sets the figure.
    :width: 700
 
    Int1 open-loop gain and phase under its integrator load at tt, extracted (int1_ac at tt in the
-   CI run of commit 0cc62c6, drawn by doc/plots.py). The dashed line marks the
+   CI run of commit 869e0f7, drawn by doc/plots.py). The dashed line marks the
    unity-gain frequency.
 
 .. figure:: figures/inl_osr256.png
    :width: 700
 
    INL of the chopped OSR-256 result at tt from the model, with the ideal modulator's own
-   deviation (inl at tt in the CI run of commit 0cc62c6, drawn by doc/plots.py).
+   deviation (inl at tt in the CI run of commit 869e0f7, drawn by doc/plots.py).
    The dashed lines are the 14-bit limit and the dotted lines the 15-bit stretch limit.
 
 Trim
@@ -672,7 +765,7 @@ trim, at every corner, to 0.05% FS. A reference error below about -0.8% or above
 
    Converter gain change from code 16 against trim code, and the step between adjacent codes
    with the limits of trim_step_min and trim_step_max, from the printed bit weights of the first
-   mismatch sample at each corner (trim in the CI run of commit 0cc62c6, drawn by doc/plots.py).
+   mismatch sample at each corner (trim in the CI run of commit 869e0f7, drawn by doc/plots.py).
    The ss_cold and ss_hot curves coincide.
 
 .. figure:: figures/trim_span.png
@@ -681,7 +774,7 @@ trim, at every corner, to 0.05% FS. A reference error below about -0.8% or above
    Gain error after one trim at 1.8 V and 27 C against the error before trim (code 16), for each
    die with the testbench's references and with reference errors of -0.75, -0.4, +0.4 and +0.75%,
    30 mismatch samples at each corner, from the model with the extracted array (pre_err_pct_fs,
-   post_err_pct_fs and the span figures of trim in the CI run of commit 0cc62c6, drawn by
+   post_err_pct_fs and the span figures of trim in the CI run of commit 869e0f7, drawn by
    doc/plots.py).
 
 Sources and references
@@ -718,9 +811,28 @@ Rows not met
      - Reason
    * - inl15_stretch
      - ≤ 1 LSB at 15 bits
-     - 2.63 LSB at tt (model)
+     - 2.34 LSB at ss_hot, 2.76 at ff_hot (model)
      - The ideal modulator alone gives 2.63 LSB at 15 bits against the end-point line at OSR 256,
        read at every step edge, so the loop's quantisation, not the analog blocks, sets the
        figure. Of three attempts in the model (other loop gains, a fixed offset after the
        chopper, a three-level quantiser) only the three-level quantiser reaches it, 0.77 LSB at tt,
        and its circuit is not built. It is a stretch row and gates nothing.
+   * - model_match_uv
+     - ≤ 15 uV
+     - 0.8 uV at tt, 18.2 uV at ss_cold (model against transistors)
+     - The model's gain comes from the charge-transfer bench, whose reading at ss_cold moved by
+       0.0010% (6 uV at +0.7 FS) when the chopper's and the clock generator's gate drivers changed
+       for power-down, while the conversion moved by 0.4 uV. Across the corners the transistors
+       spread by 32 uV and the model by 7 uV, so a term that grows with speed is missing. The
+       conversion at reltol 1e-5 moves by 1.3 uV, so the distance lies in the model.
+   * - pd_current_goal
+     - ≤ 0.2 uA, stretch
+     - 0.34 uA at ss_hot
+     - The common-mode divider stays on the references in sleep and draws 0.34 to 0.42 uA. Cut,
+       it would need a refill of about 11 us at every wake that depends on the length of the sleep.
+   * - seq_leakage
+     - ≤ 1000 nA, stretch
+     - 4046 nA with the fast library at 100 C
+     - The kit has no fast library at 70 C. At 100 C the 76 reset flip-flops take 35% of the
+       Liberty leakage and the 101 hold-fixing delay gates 13%; the same library at -40 C gives
+       3.5 nA.

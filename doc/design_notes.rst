@@ -690,6 +690,128 @@ Two OpenMP threads in the command benches' runs
    estimate from the one-run comparison above (about 80 such runs, 19 s each), which was not
    measured in a whole CI run on a machine of steady speed.
 
+CI over 150 core-minutes after power-down
+   The clean-clone CI runs of commits 8bb6f99 and b79893c (2026-12-24) took 169 and 171
+   core-minutes (10232 s of user time and 24 min 13 s on 8 cores for the second). Power-down had
+   added the wake bench (4 runs of about 2 minutes), its planted fault, and to each of the six
+   conversions the 32-cycle WAKE and 55 us asleep after DONE: of the 69468 accepted time points
+   at tt and +0.7 FS, 12938 fall in the WAKE and 1246 in the sleep, and conv took 89 minutes in
+   the sums of wall times against the 62 core-minutes allocated to it. ngspice's rusage of the conversion at tt and
+   +0.7 FS, run alone from that CI run's folder (775 s): 69% of the time is the devices'
+   evaluation and 14% the factoring, over 406220 Newton iterations, 69468 accepted and 26617
+   rejected time points. The points gather in the 25 ns after each clock edge, about 400 a cycle,
+   as many in the WAKE as in the conversion, since the clock generator and the switched-capacitor
+   CMFB run through it. Each trial below ran alone or beside at most seven others from the CI
+   run's folders (2026-12-24):
+
+   - Device bypass (``.options bypass=1``): 22% less time in the conversion with the same codes,
+     but the unquantised result moved by 2.0 uV at tt and 4.9 uV at ss_cold (against 1.3 uV
+     between reltol 1e-4 and 1e-5 at ss_cold), Int1's gain in the charge-transfer bench by
+     0.0015%, and reset_cm's deviation at tt from 17.4 to 12.9 mV. Not used anywhere.
+   - itl4 = 25 or 50 and ``newtrunc`` in the conversion: the same iterations to the count.
+   - trtol = 20 in the conversion: 40% fewer time points, but at tt the halves' codes moved from
+     1412 and -1414 to 1408 and -1410 with the unquantised result within 0.1 uV, and at ss_cold
+     the unquantised result by 22 uV: a decision near the comparator's threshold follows the
+     step sequence. Not kept. trtol = 10 with reltol = 2e-4: 34% fewer iterations, but the halves
+     at ss_hot read 1414 and -1414 and the unquantised result moved by 5.6 uV. Not kept.
+   - trtol = 10 in the conversion: 11 to 15% fewer iterations, the same codes at the four
+     corners and the unquantised result within 0.3, 0.8, 0.9 and 1.2 uV at tt, ss_cold, ss_hot
+     and ff_hot, the supply current within 0.02 uA. Kept.
+   - KLU in int1_ac, with the noise analysis back on the sparse solver (under KLU it printed no
+     noise): 82 s to 56 s at tt with the same gain, bandwidth and common-mode margins and the
+     phase margin 83.2934 against 83.2935 deg. Kept. trtol = 20 there moved the bandwidth in the
+     fifth digit for no further gain.
+   - trtol = 20 in reset_cm, comp and wake: 39%, 19% and 12% less time at tt, with the
+     summing-node deviation 17.4306 against 17.4299 mV, the same decisions and the margin 3.313
+     against 3.304 ns (2.477 against 2.466 ns at ff_hot), the wake 19.19 against 19.25 us and the
+     current asleep 0.38690 against 0.38694 uA. Kept.
+   - The chopper comparison of the offset bench at a 10 ns step limit: a third less time; at ss_hot
+     samples 1 and 13 read -0.88 and -0.90 uV against -0.74 and -2.20 uV at 5 ns. Sample 13's
+     5 ns figure is the outlier: trtol = 10 and 20 at 5 ns read -1.02 and -1.03 uV. The bench's
+     resolution is about 1 uV against a limit of 50 uV. Kept; the charge-transfer bench, whose
+     gain the model takes, keeps 5 ns.
+   - The trim deck: gminsteps = 3 or 20, and nodesets in place of ``noopiter``, were slower. Of
+     its 7.3 s, 2.6 s go to reading the netlist, whose mismatch parameters are expanded for each
+     device (the kit's model files alone take 0.3 s).
+   - Loop benches beside the conversion and in inl: KLU made the comparator's bench slower (it
+     needed source stepping) and Int1's swing sweep no faster.
+
+   The clean-clone CI run of commit 869e0f7 on 2026-12-24 (``/usr/bin/time .ci/run`` with an
+   empty HOME and CI=true) then took 20 min 17 s and 146 core-minutes (8775 s of user time, 189 s
+   of system time) and exited 0: SIGNOFF PASS for the two drawn cells, SIGNOFF OPEN for the macro
+   with model_match_uv in ``signoff/pending``, 341 pytest tests passed. The macro's spec check took
+   1115 s and its faults 81 s. Each changed bench's figures moved as its trial had shown (the
+   conversion's unquantised result at tt 0.630035119 V, reset_cm at tt 17.4306 mV, comp_margin at
+   ff_hot 2.477 ns, wake at tt 19.19 us); the worst chopped offset over the 30 samples is now
+   1.77 uV (sample 28). The table gives each bench's runs in that check and the sum of their wall
+   times, read from the times of each run folder's files; conv's sum leaves out the model's
+   benches that run beside it at +0.7 FS, and offset's its second transient. The machine's speed
+   varied by a quarter between CI runs of the same work (above), so 4 core-minutes under 150 is
+   no margin to rely on: the next bench that joins CI must come with a saving of its own, and each
+   bench keeps the allocation of the table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Runs
+        - Sum of wall times
+        - Longest run
+        - Allocation
+      * - conv
+        - 6
+        - 79.2 min
+        - 854 s
+        - 80 core-min
+      * - trim (30 samples at 4 corners)
+        - 120
+        - 18.7 min
+        - 17 s
+        - 19 core-min
+      * - offset (30 samples at ss_hot, the nominal die at 4 corners)
+        - 34
+        - 15.1 min
+        - 45 s
+        - 16 core-min
+      * - inl
+        - 4
+        - 7.5 min
+        - 115 s
+        - 8 core-min
+      * - int1_ac
+        - 4
+        - 6.9 min
+        - 110 s
+        - 7 core-min
+      * - wake
+        - 4
+        - 4.5 min
+        - 73 s
+        - 5 core-min
+      * - comp
+        - 4
+        - 3.9 min
+        - 74 s
+        - 4 core-min
+      * - reset_cm
+        - 4
+        - 3.4 min
+        - 55 s
+        - 3 core-min
+      * - seq_flow (two cores)
+        - 1
+        - 2.7 min
+        - 160 s
+        - 3 core-min
+      * - ota_start, bias_start, sw_ron, int2_ac, noise, seq_bench
+        - 21
+        - 2.0 min
+        - 10 s
+        - 2 core-min
+
+   The rest, 3 core-minutes, is the drawn cells' own configurations, the faults, the builds and
+   pytest.
+
 Model, trim procedure and sequencer
 -----------------------------------
 
@@ -860,7 +982,12 @@ Model against the conversion after power-down
    conversion's own transistor results of that CI run, gave 3.1, 9.8, 1.0 and 15.05 uV at tt,
    ss_cold, ss_hot and ff_hot (the loop benches run again on that run's netlists, 2026-12-24),
    which still misses at ff_hot and costs a second charge-transfer run a corner, so it was not
-   kept.
+   kept. The conversion itself is not what limits the row: the ss_cold conversion of the
+   clean-clone CI run of commit b79893c, run again from its run folder with ``.options
+   reltol=1e-5`` (2026-12-24, 25 minutes, 144062 time points against 69468), gave the same codes,
+   1414 and -1414, and an unquantised result 1.3 uV below that of reltol 1e-4. The 19 uV lie
+   between the model's gain and the conversion's, so the next attempt is a term of the model or
+   of its charge-transfer bench, not a finer conversion.
 
 Trim inputs spread over 2 mV
    With the two inputs each spread over +-1 mV, the trim procedure's fit erred by 0.0016% rms and

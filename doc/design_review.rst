@@ -258,8 +258,9 @@ benches of the same corner and sample (``ellipse_tally.parameters``).
        against the model's; the ideal's distance is printed beside it. The model gained the DAC
        charge that the bottom-plate coupling moves one cycle late (0.0027% of gain at OSR 64).
      - model_match_uv (project row, at most 15 uV, every corner): 14.4 uV at ff_hot and 2.2 uV at
-       tt, with the ideal 48.4 and 34.7 uV away (clean-clone CI run of commit 0cc62c6);
-       ``tests/test_conv.py``, ``tests/test_model.py``.
+       tt, with the ideal 48.4 and 34.7 uV away (clean-clone CI run of commit 0cc62c6). Since
+       power-down it misses at ss_cold, 18.2 uV (CI run of commit 869e0f7), and stands in
+       ``signoff/pending``; ``tests/test_conv.py``, ``tests/test_model.py``.
    * - V4
      - INL was read on a grid of 1801 inputs against the end-point line, which under-reads the
        staircase of the chopped result (1.18 against 1.31 LSB14 for the ideal loop), and the
@@ -373,5 +374,8 @@ benches of the same corner and sample (``ellipse_tally.parameters``).
        restarted, so the planted fault costs half a run. The trim deck runs on KLU, the comparator
        bench at reltol 1e-5, the conversion runs the model's benches only at +0.7 FS, where the
        model rows are judged, int1_gain_error takes the charge transfer that the inl bench runs
-       anyway, and the model's staircase search runs in C.
+       anyway, and the model's staircase search runs in C. After two CI runs at 169 and 171
+       core-minutes, the conversion runs at trtol 10, reset_cm, comp and wake at trtol 20,
+       int1_ac on KLU and the chopper comparison at a 10 ns step limit, each with its figures
+       compared before and after (design notes, CI over 150 core-minutes after power-down).
      - ``/usr/bin/time .ci/run`` on a clean clone; the design notes' run table.
