@@ -23,8 +23,8 @@ injection and settling, which the charge-transfer bench measures separately. The
 no decoupling, and each phase 2 settles within nanoseconds of the DAC step, so their switching
 current leaves no drop at the end of the phase.
 
-The die is trimmed at 1.8 V and 27 C: the same deck with the corner's header rewritten to those
-conditions, keeping its process, resistor and capacitor corners and its seed. The trim procedure
+The die is trimmed at 1.8 V and 27 C: the same circuit, with its process, resistor and capacitor
+corners and its seed, set to those conditions after the corner's runs, in the same ngspice run. The trim procedure
 runs on the model with that condition's gain and the DAC charge of codes 16 and 0, the two codes it
 converts at, and picks the code. The gain error with that code is the model's analog gain with the
 corner's gain and trim weights. The same die is trimmed again with REFP - REFN at the sources
@@ -97,13 +97,7 @@ def input_run():
     ])
 
 
-def deck(header, netlist, codes=MEASURED):
-    sources = []
-    for name in [*PHASES, "p2dp", "p2dpb", "p2dn", "p2dnb"]:
-        sources.append(f"v{name} {name}_s 0 {{vddd * {PHASES.get(name, 0)}}}")
-        sources.append(f"r{name} {name}_s {name} 50")
-    trims = [f"vtrim{bit} trim{bit} 0 0" for bit in range(BITS)]
-
+def code_runs(codes):
     runs = []
     for decision in DECISIONS:
         for code in codes:
@@ -117,7 +111,55 @@ def deck(header, netlist, codes=MEASURED):
             ]
             runs.append("\n".join(lines))
     runs.append(input_run())
-    runs = "\n\n".join(runs)
+    return "\n\n".join(runs)
+
+
+def operating_point():
+    """The operating point at code 16 and decision high, printed for the servo check."""
+    return """alter @vtrim4[dc] = $&vdddc
+alter @vp2dp[dc] = $&vdddc
+alter @vp2dnb[dc] = $&vdddc
+op
+let out_cm_err = (v(outp) + v(outn)) / 2 - v(vcmo)
+let out_diff = v(outp) - v(outn)
+let sum_cm = (v(xint1.sump) + v(xint1.sumn)) / 2
+let ctl = v(xint1.xota.ctl)
+let ref_pins = v(refp) - v(refn)
+print out_cm_err out_diff sum_cm ctl ref_pins
+"""
+
+
+SWITCHES = [*PHASES, "p2dp", "p2dpb", "p2dn", "p2dnb"]
+CONDITION_MARK = "trim condition runs"
+
+
+def condition_runs():
+    """The same die at 1.8 V and 27 C: every source on the supply set to it, every other level and
+    drive back to the deck's own, then the runs at the trim procedure's two codes.
+
+    A run in ngspice of its own costs the deck's setup again (2 s with a mismatch sample), and
+    with the same seed and instances the draws are the same, so its transfers come out the same
+    to the last digit printed.
+    """
+    supply = f"{TRIM_SUPPLY:g}"
+    lines = [f"echo {CONDITION_MARK}", f"option temp={TRIM_TEMPERATURE:g}", f"alter vdda dc = {supply}",
+             f"alter vpdb dc = {supply}", f"let vdddc = {supply}"]
+    lines += [f"alter @v{name}[dc] = {'$&vdddc' if PHASES.get(name, 0) else '0'}" for name in SWITCHES]
+    lines += [f"alter @vtrim{bit}[dc] = 0" for bit in range(BITS)]
+    lines += ["alter @vrefp[acmag] = 1", "alter @vinp[acmag] = 0", "alter @vinn[acmag] = 0"]
+    return "\n".join(lines) + "\n\n" + operating_point() + "\n" + code_runs(TRIM_CODES)
+
+
+def deck(header, netlist, codes=MEASURED, condition=False):
+    """The runs at the corner, and with condition those at the trim condition after them."""
+    sources = []
+    for name in SWITCHES:
+        sources.append(f"v{name} {name}_s 0 {{vddd * {PHASES.get(name, 0)}}}")
+        sources.append(f"r{name} {name}_s {name} 50")
+    trims = [f"vtrim{bit} trim{bit} 0 0" for bit in range(BITS)]
+    runs = code_runs(codes)
+    if condition:
+        runs += "\n\n" + condition_runs()
     phases = "\n".join(sources)
     trims = "\n".join(trims)
 
@@ -185,17 +227,7 @@ set num_threads=1
 set numdgt=15
 
 * operating point, code 16 and decision high
-alter @vtrim4[dc] = $&vdddc
-alter @vp2dp[dc] = $&vdddc
-alter @vp2dnb[dc] = $&vdddc
-op
-let out_cm_err = (v(outp) + v(outn)) / 2 - v(vcmo)
-let out_diff = v(outp) - v(outn)
-let sum_cm = (v(xint1.sump) + v(xint1.sumn)) / 2
-let ctl = v(xint1.xota.ctl)
-let ref_pins = v(refp) - v(refn)
-print out_cm_err out_diff sum_cm ctl ref_pins
-
+{operating_point()}
 {runs}
 .endc
 .end
@@ -340,21 +372,18 @@ TROUBLE = ngspice.trouble("failed")
 
 
 def simulate(folder, header, netlist):
-    """Parsed logs at the corner and at the trim condition, which at the typical corner are one run."""
+    """Parsed logs at the corner and at the trim condition, which at the typical corner are one."""
     original = Path(header).read_text()
-    rewritten = trim_condition(original)
-    corner_deck = folder / "trim.sp"
-    decks = {corner_deck: deck(header, netlist)}
-    if rewritten != original:
-        folder.mkdir(parents=True, exist_ok=True)
-        condition_header = folder / "trim_condition_header.spice"
-        condition_header.write_text(rewritten)
-        decks[folder / "trim_condition.sp"] = deck(condition_header, netlist, TRIM_CODES)
-    logs = ngspice.run(decks, TROUBLE)
-    corner = parse(logs[corner_deck])
-    if len(decks) == 1:
+    condition = trim_condition(original) != original
+    path = folder / "trim.sp"
+    log = ngspice.run({path: deck(header, netlist, condition=condition)}, TROUBLE)[path]
+    if not condition:
+        corner = parse(log)
         return corner, corner
-    return corner, parse(logs[folder / "trim_condition.sp"], TRIM_CODES)
+    parts = re.split(rf"(?m)^{CONDITION_MARK}\s*$", log)
+    if len(parts) != 2:
+        raise RuntimeError(f"the log holds {len(parts) - 1} starts of the trim condition's runs, not one")
+    return parse(parts[0]), parse(parts[1], TRIM_CODES)
 
 
 def check_servos(point):

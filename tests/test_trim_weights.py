@@ -135,16 +135,15 @@ def test_nonfinite_gains_fail():
 
 
 def fake_ngspice(folder, text, code=0, condition=None):
-    """An ngspice that prints a fixed log, or another for the trim condition's deck, and exits with code."""
+    """An ngspice that prints a fixed log, with the trim condition's runs after it when given, and
+    exits with code."""
+    if condition is not None:
+        text += f"{trim_weights.CONDITION_MARK}\n" + condition
     (folder / "log.txt").write_text(text)
-    (folder / "condition.txt").write_text(text if condition is None else condition)
     program = folder / "bin" / "ngspice"
     program.parent.mkdir(exist_ok=True)
     program.write_text(f"""#!/bin/sh
-case "$2" in
-trim_condition.sp) cat '{folder / 'condition.txt'}' ;;
-*) cat '{folder / 'log.txt'}' ;;
-esac
+cat '{folder / 'log.txt'}'
 exit {code}
 """)
     program.chmod(program.stat().st_mode | stat.S_IEXEC)
@@ -288,8 +287,24 @@ def test_deck_drives_the_input_differentially():
         assert line + "\n" in coupling
     assert "acmag" not in coupling and "let re_coupling" in text.split("ac lin")[-1]
     assert "let ref_pins = v(refp) - v(refn)" in text
-    condition = trim_weights.deck("header.spice", "cells.spice", trim_weights.TRIM_CODES)
+    condition = trim_weights.condition_runs()
     assert condition.count("ac lin") == 6 and "re_high_0" in condition and "re_high_1 " not in condition
+
+
+def test_trim_condition_resets_every_level_of_the_deck():
+    text = trim_weights.deck("header.spice", "cells.spice", condition=True)
+    corner, condition = text.split(f"echo {trim_weights.CONDITION_MARK}")
+    assert corner.count("ac lin") == 2 * len(MEASURED) + 2 and condition.count("ac lin") == 6
+    before_point = condition.split("\nop\n")[0] + "\n"
+    for line in ("option temp=27", "alter vdda dc = 1.8", "alter vpdb dc = 1.8", "let vdddc = 1.8",
+                 "alter @vp1b[dc] = $&vdddc", "alter @vp1db[dc] = $&vdddc", "alter @vp2[dc] = $&vdddc",
+                 "alter @vrstb[dc] = $&vdddc", "alter @vp1[dc] = 0", "alter @vp1d[dc] = 0", "alter @vrst[dc] = 0",
+                 "alter @vp2dp[dc] = $&vdddc", "alter @vp2dnb[dc] = $&vdddc", "alter @vtrim4[dc] = $&vdddc",
+                 "alter @vrefp[acmag] = 1", "alter @vinp[acmag] = 0", "alter @vinn[acmag] = 0"):
+        assert line + "\n" in before_point
+    # every source of the supply in the deck is one the condition sets
+    sources = [line.split()[0] for line in corner.splitlines() if "{vdd" in line and line.startswith("v")]
+    assert sorted(sources) == sorted(["vdda", "vpdb"] + [f"v{name}" for name in trim_weights.SWITCHES])
 
 
 def test_header_rewritten_to_the_trim_condition():
@@ -314,7 +329,7 @@ def test_bench_trims_at_the_trim_condition(bench, capsys, tmp_path):
     condition = log_of(ideal_transfers(codes=codes), ref_pins=0.9 / 1.0002)
     assert bench(corner, condition=condition, header=SS_HEADER) == 0
     values = printed(capsys)
-    assert (tmp_path / "run" / "trim_condition.sp").exists()
+    assert "option temp=27" in (tmp_path / "run" / "trim.sp").read_text()
     assert int(values["trim_code"]) == 16
     assert float(values["trim_step_pct"]) == pytest.approx(UNIT * 100, rel=0.01)
     assert float(values["gain_static_pct"]) == pytest.approx(0.1, abs=1e-6)
@@ -328,7 +343,7 @@ def test_bench_trims_at_the_trim_condition(bench, capsys, tmp_path):
 def test_bench_runs_once_at_the_trim_condition(bench, capsys, tmp_path):
     assert bench(log_of(ideal_transfers(), ref_pins=0.9 / 0.9998)) == 0
     values = printed(capsys)
-    assert not (tmp_path / "run" / "trim_condition.sp").exists()
+    assert trim_weights.CONDITION_MARK not in (tmp_path / "run" / "trim.sp").read_text()
     assert int(values["trim_code"]) == 16
     assert float(values["pre_err_pct_fs"]) == pytest.approx(0.02, abs=1e-4)
     assert float(values["post_err_pct_fs"]) == pytest.approx(0.02, abs=1e-4)
@@ -367,6 +382,12 @@ def test_bench_fails_outside_the_trim_span(bench, capsys):
 
 def test_bench_fails_when_the_trim_condition_fails(bench):
     codes = trim_weights.TRIM_CODES
+    # a run that stopped before the trim condition, or printed its start twice
+    with pytest.raises(RuntimeError, match="starts of the trim condition"):
+        bench(log_of(ideal_transfers()), header=SS_HEADER)
+    with pytest.raises(RuntimeError, match="starts of the trim condition"):
+        bench(log_of(ideal_transfers()), header=SS_HEADER,
+              condition=log_of(ideal_transfers(codes=codes)) + f"{trim_weights.CONDITION_MARK}\n")
     with pytest.raises(RuntimeError, match="re_input"):
         bench(log_of(ideal_transfers()), condition=log_of(ideal_transfers(codes=codes), skip="re_input"),
               header=SS_HEADER)
