@@ -812,6 +812,21 @@ CI over 150 core-minutes after power-down
    The rest, 3 core-minutes, is the drawn cells' own configurations, the faults, the builds and
    pytest.
 
+   The clean-clone CI run of commit 8c70f51 (documents only after 869e0f7, 2026-12-24) gave the
+   same spec table to the digit in 21 min 16 s and 153 core-minutes (9199 s of user time), three
+   over the limit for the same work. Two more changes followed, each with the same printed
+   figures. The trim bench runs the trim condition (1.8 V, 27 C) in the corner's own ngspice run
+   after the corner's analyses, set by ``option temp`` and the supply sources, which saves a
+   second setup of the deck at the three corners other than tt; run from that CI run's folders,
+   ss_cold sample 2, ff_hot sample 5, ss_hot sample 6 and tt sample 1 printed every trim figure
+   as that run had. And each bench process starts numpy's OpenBLAS with one thread: its pool of
+   a thread a core took about 0.3 s of CPU time at each import, and the algebra here is far too
+   small to use it. The clean-clone CI run of commit 7040703 (2026-12-24) then took 17 min 39 s
+   and 128 core-minutes (7659 s of user time), exited 0 with the same spec table to the digit,
+   and its six conversions' ngspice analysis times summed to 3434 s against 4823 s in the run of
+   8c70f51 with the same decks, so the machine's load, not only the work, moved the figure
+   (conv's sum of wall times 57.6 min, trim's 17.4 min, offset's 20.2 min).
+
 Model, trim procedure and sequencer
 -----------------------------------
 

@@ -376,6 +376,7 @@ benches of the same corner and sample (``ellipse_tally.parameters``).
        model rows are judged, int1_gain_error takes the charge transfer that the inl bench runs
        anyway, and the model's staircase search runs in C. After two CI runs at 169 and 171
        core-minutes, the conversion runs at trtol 10, reset_cm, comp and wake at trtol 20,
-       int1_ac on KLU and the chopper comparison at a 10 ns step limit, each with its figures
-       compared before and after (design notes, CI over 150 core-minutes after power-down).
+       int1_ac on KLU, the chopper comparison at a 10 ns step limit and the trim condition in the
+       corner's own ngspice run, each with its figures compared before and after (design notes,
+       CI over 150 core-minutes after power-down).
      - ``/usr/bin/time .ci/run`` on a clean clone; the design notes' run table.

@@ -41,7 +41,10 @@ corners of the specification (tt 1.8 V 27 C, ss_cold 1.62 V -10 C, ss_hot 1.62 V
 1.98 V 70 C) and, where a row asks for it, 30 mismatch samples. The worst value is given. That
 run ended in SIGNOFF PASS for the two drawn cells and SIGNOFF OPEN for the macro, whose one
 failing row, model_match_uv, is listed in signoff/pending; 341 pytest tests passed, in 20 min 17 s
-on 8 cores and 146 core-minutes of user time (8775 s). CI runs every row again on each landing.
+on 8 cores and 146 core-minutes of user time (8775 s). The clean-clone CI runs of commits 8c70f51
+(documents only) and 7040703 (the trim bench's two conditions in one ngspice run, one OpenBLAS
+thread a process) gave the same spec table to the digit in 153 and 128 core-minutes; the design
+notes give the run times. CI runs every row again on each landing.
 
 | row | limit | value | from |
 |---|---|---|---|
