@@ -155,7 +155,8 @@ xadc vdda vddd 0 inp inn refp refn clk rst pd chop trim0 trim1 trim2 trim3 trim4
 .tran 10n {timing.stop:.12g} 0 50n
 .control
 * this ngspice is built with OpenMP and runs two threads by default, which took 1.6 times the CPU
-* time of one for about the same wall time, and a command bench's run folder has no .spiceinit
+* time of one for about the same wall time; the deck sets one thread itself rather than rely on a
+* start-up file
 set num_threads=1
 * ngspice drops trtol to 1 for a deck with XSPICE devices unless xtrtol is set, and 1 took 1.8
 * times as many time points; xtrtol keeps the deck's 10
